@@ -1,0 +1,25 @@
+* ------------------------------------------------------------------------
+* bq_couple.spice     Capacitive quadrature coupling between the cores
+* ------------------------------------------------------------------------
+* Each path is three unit cells (50 fF), chosen from the coupling sweep.
+* The direct path runs from core I to core Q, the crossed one back.
+
+.subckt bq_couple i_p i_n q_p q_n si_p si_n sq_p sq_n
+
+* ---------------------------------------------------------------- direct, I to Q
+xdirect_p0 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_p1 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_p2 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_n0 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_n1 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_n2 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+
+* ---------------------------------------------------------------- crossed, Q to I
+xcrossed_p0 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_p1 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_p2 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_n0 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_n1 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_n2 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+
+.ends bq_couple
