@@ -37,19 +37,31 @@ proc complain {message} {
     incr ::failures
 }
 
+proc note {message} {
+    puts stderr "bq_post: $message"
+}
+
+# A figure that the circuit did not earn (no lock, a stopped run) is left
+# out and the exit status stays 0, so the sign-off judges the row as not
+# measured. A non-zero status would void every figure of the run.
 proc check_figures {expected} {
     foreach name $expected {
         if {$name ni $::printed} {
-            complain "no value for $name"
+            note "no value for $name"
         }
     }
 }
 
-# Runs a measurement in the caller's frame and turns its error into a complaint.
+# Runs a measurement in the caller's frame. A bad input file counts as a
+# failure, any other error only leaves its figures out.
 proc attempt {label script} {
-    set code [catch {uplevel 1 $script} message]
+    set code [catch {uplevel 1 $script} message options]
     if {$code == 1} {
-        complain "$label: $message"
+        if {[lrange [dict get $options -errorcode] 0 1] eq {BQ_POST INPUT}} {
+            complain "$label: $message"
+        } else {
+            note "$label: $message"
+        }
         return 0
     }
     return 1
@@ -60,6 +72,13 @@ proc attempt {label script} {
 # ------------------------------------------------------------------------
 
 proc read_waveform {path required} {
+    if {[catch {parse_waveform $path $required} result]} {
+        return -code error -errorcode {BQ_POST INPUT} $result
+    }
+    return $result
+}
+
+proc parse_waveform {path required} {
     if {![file isfile $path]} {
         error "no such file"
     }

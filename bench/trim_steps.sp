@@ -14,15 +14,11 @@
 .param first_ns  = 45
 .param step_ns   = 25
 .param edge      = 100p
+.param kick_level = 1.8
 
-* ---------------------------------------------------------------- supply and reference
-vsupply vdd 0 {vdd}
-ireference vdd iref 200u
-rreference vdd iref 1meg
+.include lo_bench.sp
 
-* ---------------------------------------------------------------- enable and code
-venable enable_drive 0 pwl(0 0 {enable_ns*1n-50p} 0 {enable_ns*1n+50p} {vdd})
-renable enable_drive en 1k
+* ---------------------------------------------------------------- code counter
 vtrim0 trim0_drive 0 pulse(0 {vdd} {(first_ns+step_ns)*1n-50p}  {edge} {edge} {step_ns*1n-edge}    {2*step_ns*1n})
 vtrim1 trim1_drive 0 pulse(0 {vdd} {(first_ns+2*step_ns)*1n-50p} {edge} {edge} {2*step_ns*1n-edge}  {4*step_ns*1n})
 vtrim2 trim2_drive 0 pulse(0 {vdd} {(first_ns+4*step_ns)*1n-50p} {edge} {edge} {4*step_ns*1n-edge}  {8*step_ns*1n})
@@ -33,17 +29,6 @@ rtrim3 trim3_drive trim3 1k
 rtrim2 trim2_drive trim2 1k
 rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
-
-* ---------------------------------------------------------------- kick
-vkick kick_drive 0 pwl(0 0.9 {kick_ns*1n-50p} 0.9 {kick_ns*1n+50p} 1.8)
-rkick kick_drive kick 1k
-
-* ---------------------------------------------------------------- device under test
-xdut vdd 0 iref en trim4 trim3 trim2 trim1 trim0 kick
-+ lo0_p lo0_n lo90_p lo90_n lo180_p lo180_n lo270_p lo270_n bq_top
-.include mixer_load.sp
-
-.save v(lo0_p) v(lo0_n) v(lo90_p) v(lo90_n) v(lo180_p) v(lo180_n) v(lo270_p) v(lo270_n)
 
 .control
 set num_threads=1

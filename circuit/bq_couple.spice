@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------
 * bq_couple.spice     Capacitive quadrature coupling between the cores
 * ------------------------------------------------------------------------
-* Each path is three unit cells (50 fF), chosen from the coupling sweep.
+* Each path is nine unit cells (151 fF). The coupling sweep puts the phase
+* sensitivity there at 0.9 deg per percent of detuning between the cores.
 * The direct path runs from core I to core Q, the crossed one back.
 
 .subckt bq_couple i_p i_n q_p q_n si_p si_n sq_p sq_n
@@ -10,16 +11,40 @@
 xdirect_p0 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_p1 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_p2 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_p3 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_p4 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_p5 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_p6 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_p7 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_p8 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_n0 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_n1 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_n2 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_n3 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_n4 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_n5 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_n6 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_n7 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_n8 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 
 * ---------------------------------------------------------------- crossed, Q to I
 xcrossed_p0 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_p1 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_p2 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_p3 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_p4 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_p5 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_p6 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_p7 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_p8 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_n0 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_n1 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_n2 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_n3 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_n4 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_n5 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_n6 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_n7 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_n8 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 
 .ends bq_couple

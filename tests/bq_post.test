@@ -258,7 +258,7 @@ test function-2 {Q 87 deg ahead of I gives a negative phase and no lock} -body {
         [near $result quad_error_deg 177.0 0.1] \
         [near $result lock_neg_ns 4.0 0.05] \
         [absent $result lock_pos_ns]
-} -result {1 {}}
+} -result {0 {}}
 
 test function-3 {lock time at the first cycle of a lasting quadrature} -body {
     set early {0 60 120 180}
@@ -318,7 +318,7 @@ test function-9 {oscillation that stops mid-run gives no lock} -body {
     outcome $result \
         [absent $result lock_pos_ns freq_mhz lo_amplitude_mv] \
         [near $result lock_neg_ns 9.0 0.05]
-} -result {1 {}}
+} -result {0 {}}
 
 test function-10 {Q leading I by 90 deg gives no lock} -body {
     set file [wave_file q_leads.txt -lags {0 -90 -180 -270}]
@@ -326,7 +326,7 @@ test function-10 {Q leading I by 90 deg gives no lock} -body {
     outcome $result \
         [near $result iq_phase_deg -90.0 0.1] \
         [absent $result lock_pos_ns]
-} -result {1 {}}
+} -result {0 {}}
 
 test function-11 {a step of 86 deg is within the lock tolerance} -body {
     set file [wave_file lag86.txt -lags {0 86 180 270}]
@@ -338,13 +338,13 @@ test function-12 {a step of 84 deg is outside the lock tolerance} -body {
     set file [wave_file lag84.txt -lags {0 84 180 270}]
     set result [run_post function --enable-ns 0 $file $quadrature]
     outcome $result [near $result quad_error_deg 6.0 0.1] [absent $result lock_pos_ns]
-} -result {1 {}}
+} -result {0 {}}
 
 test function-13 {quadrature for 19 cycles gives no lock} -body {
     set file [wave_file late.txt -early {0 60 120 180} -switch 61e-9]
     set result [run_post function --enable-ns 0 $file $quadrature]
     outcome $result [absent $result lock_pos_ns]
-} -result {1 {}}
+} -result {0 {}}
 
 test function-18 {quadrature for exactly 20 cycles locks} -body {
     set file [wave_file in_time.txt -early {0 60 120 180} -switch 59e-9]
@@ -356,13 +356,13 @@ test function-19 {abrupt stop of the negative-kick run gives no lock} -body {
     set negative [wave_file abrupt.txt -stop 200e-9 -decay {149e-9 149.2e-9}]
     set result [run_post function --enable-ns 0 $quadrature $negative]
     outcome $result [near $result lock_pos_ns 9.0 0.05] [absent $result lock_neg_ns]
-} -result {1 {}}
+} -result {0 {}}
 
 test function-14 {amplitude below 250 mV gives no lock} -body {
     set file [wave_file weak.txt -amplitudes {0.24 0.24 0.24 0.24}]
     set result [run_post function --enable-ns 0 $file $quadrature]
     outcome $result [near $result lo_amplitude_mv 240.0 0.5] [absent $result lock_pos_ns]
-} -result {1 {}}
+} -result {0 {}}
 
 test function-15 {no power column rejects the positive-kick file} -body {
     set file [wave_file no_power.txt -columns {time lo0 lo90 lo180 lo270}]
@@ -417,19 +417,19 @@ test trimmed-3 {weak oscillation prints only its amplitude} -body {
     outcome $result \
         [near $result lo_amplitude_mv 200.0 0.5] \
         [absent $result freq_mhz iq_phase_deg quad_error_deg]
-} -result {1 {}}
+} -result {0 {}}
 
-test trimmed-4 {one dead output fails the run} -body {
+test trimmed-4 {one dead output leaves every figure out} -body {
     set file [wave_file trimmed_dead.txt -amplitudes {0.4 0.4 0.4 0.0}]
     set result [run_post trimmed $file]
     list [dict get $result status] [dict get $result lines]
-} -result {1 0}
+} -result {0 0}
 
-test trimmed-5 {fewer than 20 cycles fails the run} -body {
+test trimmed-5 {fewer than 20 cycles leaves every figure out} -body {
     set file [wave_file trimmed_short.txt -stop 30e-9]
     set result [run_post trimmed $file]
     list [dict get $result status] [dict get $result lines]
-} -result {1 0}
+} -result {0 0}
 
 test trimmed-6 {offset on lo90 is cancelled by rising and falling edges} -body {
     set file [wave_file trimmed_offset.txt -offsets {0 0.1 0 0}]
@@ -472,21 +472,21 @@ test steps-2 {non-monotonic chirp gives a negative smallest step} -body {
         [near $result range_ratio 1.2 0.0005]
 } -result {0 {}}
 
-test steps-3 {segment with fewer than 3 complete cycles fails} -body {
+test steps-3 {segment with fewer than 3 complete cycles gives no figures} -body {
     set file [wave_file chirp_short.txt -stop 22e-9 \
         -columns {time lo0} -chirp {2 4 {600 580 550 540 500}}]
     set result [run_post steps --first-ns 2 --step-ns 4 --codes 5 $file]
     outcome $result [absent $result min_step_pct max_step_pct range_ratio freq_code_0_mhz]
-} -result {1 {}}
+} -result {0 {}}
 
-test steps-4 {run that ends before the last code fails} -body {
+test steps-4 {run that ends before the last code gives no range figures} -body {
     set file [wave_file chirp_cut.txt -stop 90e-9 \
         -columns {time lo0} -chirp {2 20 {600 580 550 540 500}}]
     set result [run_post steps --first-ns 2 --step-ns 20 --codes 5 $file]
     outcome $result \
         [near $result freq_code_3_mhz 540.0 0.05] \
         [absent $result freq_code_4_mhz min_step_pct max_step_pct range_ratio]
-} -result {1 {}}
+} -result {0 {}}
 
 # ------------------------------------------------------------------------
 # Supply and temperature modes

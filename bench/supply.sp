@@ -1,0 +1,36 @@
+* BQ500 supply pushing bench
+* ------------------------------------------------------------------------
+* supply.sp     Fixed-code frequency at 1.7, 1.8 and 1.9 V
+* ------------------------------------------------------------------------
+
+.include ../circuit/bq_quad.spice
+.include ../circuit/bq_top.spice
+
+* ---------------------------------------------------------------- settings
+.param code       = 13
+.param enable_ns  = 5
+.param kick_ns    = 30
+.param kick_level = 1.8
+
+.include lo_bench.sp
+.include lo_code.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* The enable and trim drivers follow vdd, so each step moves the logic
+* levels with the supply.
+foreach supply 1.7 1.8 1.9
+  alterparam vdd = $supply
+  reset
+  tran 5p 150n 0 10p
+  let lo0   = v(lo0_p)-v(lo0_n)
+  let lo90  = v(lo90_p)-v(lo90_n)
+  let lo180 = v(lo180_p)-v(lo180_n)
+  let lo270 = v(lo270_p)-v(lo270_n)
+  wrdata supply_{$supply}.dat lo0 lo90 lo180 lo270
+end
+.endc
+.end

@@ -1,0 +1,129 @@
+.. ------------------------------------------------------------------------
+.. design_review.rst     Review findings of the BQ500 plan
+.. ------------------------------------------------------------------------
+
+BQ500 design review
+===================
+
+1. Findings on the plan
+-----------------------
+
+The plan was read by reviewers who had no part in it. Each finding below was
+worked by hand from the kit's model files, and the plan was fixed before the
+first circuit. The last column says what covers the finding in this project
+and whether that run exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 1
+     - The period is not 8 R C. With soft switching, 40 to 60 % of the
+       period is switching time, so a bank sized for a ratio of 1.90 gives
+       about 1.5 and drifts over the corners.
+     - high
+     - Hard switching, period written as 8 C (R - dVgs/2I) + t_sw, C and
+       the bank sized from a core C sweep at tt, ss and ff.
+     - ``make core_sweep`` (slope and offset at three corners) and
+       ``trim_steps.range_ratio`` at every corner in ``signoff run``.
+   * - 2
+     - The inner plates of the bank had no DC path. After the enable edge
+       they are dragged below ground, an off switch conducts and code 0
+       behaves like code 31.
+     - high
+     - Each plate is biased through a high-impedance element to a level set
+       by the complement of its bit.
+     - ``trim_steps`` from an enable edge at every corner. Code 0 and code
+       31 at ss and -40 C by ``make stress``, outside CI.
+   * - 3
+     - A small unit and a large fixed capacitor move apart at the cap
+       corners, so the ratio leaves 1.85 to 1.93.
+     - high
+     - One unit MIM cell for every timing-node capacitor, non-MIM
+       capacitance below 10 % of the code-0 total.
+     - ``trim_steps`` min and max step and range at every corner.
+   * - 4
+     - vbn drives 2 to 3 pF, so with 50 uA the tails conduct 20 to 45 ns
+       after the enable edge and the lock budget is blown at ss.
+     - high
+     - iref at 200 uA, fast clamp release, kick at 25 ns after the enable
+       edge, lock counted in cycles.
+     - ``lock_pos`` and ``lock_neg`` at every corner, own row
+       ``vbn_settle`` (bias block under its tail load) at every corner.
+   * - 5
+     - A resistive kick source unbalances core I while disabled and loads
+       one timing node only.
+     - medium
+     - Capacitive kick through one unit MIM on every timing node, three of
+       them tied to vss.
+     - ``function`` with both kick signs at every corner.
+   * - 6
+     - The lock and phase figures passed on an oscillator that stops.
+     - medium
+     - Lock needs 20 cycles after it, crossings of all four outputs in the
+       last two periods and at least 250 mV.
+     - Test cases in ``tests/bq_post.test`` (decaying and abruptly stopped
+       oscillation give no lock value and a failing measure).
+   * - 7
+     - The phase sigma of the plan gives only 32 % odds that all 20 fixed
+       samples pass, and choosing Cx from those seeds tunes the design to
+       them.
+     - medium
+     - Loads of at least 800 um2, phase sigma at most 1.6 deg, Cx chosen
+       from the measured sensitivity to a deliberate detuning.
+     - ``make detune`` (degrees per percent), ``quad_error_mismatch`` over
+       20 samples. A second draw of seeds is not run yet.
+   * - 8
+     - The kit's RC product spans a ratio of 1.94 over every corner and
+       temperature, beyond a 5-bit bank with 3 % steps.
+     - low
+     - The fast, res and cap low, -40 C crossing is expected outside the
+       trim range and is listed.
+     - Not run yet. It stands in ``signoff/pending``.
+
+2. Cases from the second reading
+--------------------------------
+
+A second reading of the plan raised three cases. The table gives the
+outcome of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 9
+     - Trim switch plates biased to the rails take the switch past its
+       rating at 1.9 V, because each plate follows its timing node.
+     - medium
+     - Plates sit at 7/12 vdd when off and 2/12 vdd when on, from a
+       divider of equal units. While en is low every plate is held at the
+       off level, so the 0.7 V common-mode step of the enable edge lands an
+       on plate near its on level.
+     - ``make stress`` prints the extreme switch terminal voltages at
+       1.9 V through an enable and a disable edge.
+   * - 10
+     - Rows meant for the schematic lose their wire loads once the core is
+       drawn, so trim range and mismatch are judged on a lighter circuit.
+     - medium
+     - The cw_* capacitors stay in the simulated schematics, updated from
+       the extracted values, and are left out of the LVS netlist only.
+     - Not built yet (the core is not drawn). The rule stands in
+       ``signoff/pending``.
+   * - 11
+     - Trim pins driven at 1.8 V whatever the supply hide the switches'
+       supply dependence and understate the gate stress at 1.9 V.
+     - low
+     - Every bench drives en and the trim pins from its own vdd, including
+       each step of the supply bench.
+     - ``bench/lo_bench.sp`` and ``bench/lo_code.sp`` take their levels
+       from vdd, ``supply`` steps them with the supply.

@@ -1,0 +1,68 @@
+.. ------------------------------------------------------------------------
+.. failures.rst     Design failures met on BQ500 and their fixes
+.. ------------------------------------------------------------------------
+
+BQ500 design failures
+=====================
+
+1. Failures and fixes
+---------------------
+
+Each failure below was seen in a simulation of this project. Its cause was
+found and the fix is in the circuit or bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - 1
+     - The first bank netlist did not load in the sign-off run.
+     - The plate bias resistors had their substrate pin after the model
+       name.
+     - ``tools/gen_trim.tcl`` writes the three pins of res_high_po first.
+   * - 2
+     - With 1.125 kohm loads and 0.2 mA tails the core ran at 640 MHz at
+       code 13 (tt), and a slower core would have needed more than one
+       unit pair for the bank's LSB.
+     - The bank's LSB is one pair of unit cells (8.4 fF), which fixes the
+       timing capacitance per code, so the period per femtofarad sets the
+       frequency. The core sweep gave 5 ps/fF at 1.125 kohm.
+     - Loads of 1.5 kohm and tails of 0.15 mA keep 2 I R at 0.45 V and
+       bring code 13 near 480 MHz.
+   * - 3
+     - Codes 8 and 16 ran faster than codes 7 and 15 in the code-stepped
+       run, so the table was not monotonic.
+     - The on plates sat at 0.42 vdd and the timing nodes run near 0.84 V.
+       With the plate at 0.83 V the newly switched bit saw 0.95 V of gate
+       drive and 0.85 V of body bias and stayed nearly off.
+     - On plates at 2/12 vdd. Because the timing nodes fall by 0.7 V at
+       the enable edge, every plate is held at the off level while en is
+       low (a NAND of the bit and en), so an on plate lands near its on
+       level after the step and the gate never sees more than the supply.
+   * - 4
+     - A newly switched MSB took tens of nanoseconds to reach its on
+       level.
+     - Every bit had the same 190 kohm plate resistor, so bit 4 settled
+       with 51 ns.
+     - The plate resistor of bit k is 190 kohm / 2^k, ten times the
+       reactance of that bit's units, so every bit settles in about 3 ns.
+   * - 5
+     - The temperature bench gave the same frequency at 0, 35 and 70 C.
+     - A ``reset`` between runs restored the header's ``.temp``.
+     - ``bench/tempco.sp`` sets the temperature option and starts each
+       transient from its own operating point without a reset.
+   * - 6
+     - The first bias block took 37.9 ns to settle at ss, -40 C, 1.7 V.
+     - A transmission gate between the diode and vbn sat near 0.87 V at
+       both ends, and body effect left both of its devices nearly off.
+     - The gate was removed. iref drives vbn directly and the clamp sinks
+       iref while disabled.
+   * - 7
+     - The vbn clamp let vbn sit at 121 mV while disabled at ss, 85 C, res
+       high.
+     - A 2 um clamp could not sink 200 uA at that corner.
+     - The clamp is 4 um wide.

@@ -1,0 +1,27 @@
+# ------------------------------------------------------------------------
+# sweeps.mk     Coupling, core and detuning sweeps
+# ------------------------------------------------------------------------
+
+SWEEP_ROOT := $(patsubst %/,%,$(dir $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))))
+SWEEP_WORK ?= $(SWEEP_ROOT)/build/sweeps
+TCLSH      ?= tclsh
+
+SWEEP_CX     = $(TCLSH) tools/cx_sweep.tcl   --work $(SWEEP_WORK)/cx_sweep
+SWEEP_CORE   = $(TCLSH) tools/core_sweep.tcl --work $(SWEEP_WORK)/core_sweep
+SWEEP_DETUNE = $(TCLSH) tools/detune.tcl     --work $(SWEEP_WORK)/detune
+
+.PHONY: sweeps cx_sweep core_sweep detune
+
+# Every script runs three ngspice jobs, so the sweeps go one after another
+# even under make -j.
+sweeps:
+	cd $(SWEEP_ROOT) && $(SWEEP_CX) && $(SWEEP_CORE) && $(SWEEP_DETUNE)
+
+cx_sweep:
+	cd $(SWEEP_ROOT) && $(SWEEP_CX)
+
+core_sweep:
+	cd $(SWEEP_ROOT) && $(SWEEP_CORE)
+
+detune:
+	cd $(SWEEP_ROOT) && $(SWEEP_DETUNE)
