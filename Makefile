@@ -16,6 +16,8 @@ function:
 # ---------------------------------------------------------------- unit tests
 test: check-generated
 	tclsh tests/bq_post.test
+	tclsh tests/sweeps.test
+	tclsh tests/trim_stress.test
 	python3 -m pytest -q tests
 
 # ---------------------------------------------------------------- generated netlists
@@ -34,6 +36,6 @@ bias:
 	signoff sim $(CONFIG) bias_settle --corner $(CORNER)
 
 stress:
-	signoff sim $(CONFIG) trim_stress --corner $(CORNER)
+	signoff sim $(CONFIG) trim_stress --corner $(CORNER) --at vdd=1.9
 
 -include tools/sweeps.mk

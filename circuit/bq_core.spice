@@ -51,6 +51,10 @@ xkick_p s_p kick_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xkick_n s_n kick_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 
 * ---------------------------------------------------------------- wire loads
+* Keep these in the simulated schematic once the core is drawn, with the
+* extracted values, and leave them out of the LVS netlist only. The trim
+* and mismatch rows run on the schematic and would otherwise see a lighter
+* circuit than the one drawn.
 * Drains carry the load resistor body (about a third of 834 um2 of poly
 * over field) and the route to the buffers and coupling units.
 cw_d_p d_p vss 30f

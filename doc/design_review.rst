@@ -38,8 +38,10 @@ and whether that run exists yet.
      - high
      - Each plate is biased through a high-impedance element to a level set
        by the complement of its bit.
-     - ``trim_steps`` from an enable edge at every corner. Code 0 and code
-       31 at ss and -40 C by ``make stress``, outside CI.
+     - ``trim_steps`` from an enable edge at every corner. The own rows
+       ``trim_off_vgs`` and ``trim_plate_low`` hold codes 0 and 31 after an
+       enable edge at every corner (ss is -40 C) at 1.7 and 1.9 V. Met in
+       ``signoff run``.
    * - 3
      - A small unit and a large fixed capacitor move apart at the cap
        corners, so the ratio leaves 1.85 to 1.93.
@@ -109,21 +111,27 @@ outcome of each.
        divider of equal units. While en is low every plate is held at the
        off level, so the 0.7 V common-mode step of the enable edge lands an
        on plate near its on level.
-     - ``make stress`` prints the extreme switch terminal voltages at
-       1.9 V through an enable and a disable edge.
+     - Fixed. The bench ``trim_stress`` holds every switch on (code 31)
+       and then off (code 0) through an enable and a disable edge. The own
+       rows ``trim_on_vgs`` and ``trim_plate_high`` judge it at 1.9 V, and
+       ``trim_off_vgs`` and ``trim_plate_low`` at 1.7 and 1.9 V, at every
+       corner. At tt and 1.9 V the largest on-switch gate-source voltage is
+       1.620 V and the highest plate 1.325 V (``make stress``, schematic).
    * - 10
      - Rows meant for the schematic lose their wire loads once the core is
        drawn, so trim range and mismatch are judged on a lighter circuit.
      - medium
      - The cw_* capacitors stay in the simulated schematics, updated from
        the extracted values, and are left out of the LVS netlist only.
-     - Not built yet (the core is not drawn). The rule stands in
-       ``signoff/pending``.
+     - Not built yet, because no block is drawn. The rule is written in
+       the wire-load section of ``circuit/bq_core.spice`` and the case
+       stands in ``signoff/pending`` under ``wire_loads``.
    * - 11
      - Trim pins driven at 1.8 V whatever the supply hide the switches'
        supply dependence and understate the gate stress at 1.9 V.
      - low
      - Every bench drives en and the trim pins from its own vdd, including
        each step of the supply bench.
-     - ``bench/lo_bench.sp`` and ``bench/lo_code.sp`` take their levels
-       from vdd, ``supply`` steps them with the supply.
+     - Fixed. ``bench/lo_bench.sp`` and ``bench/lo_code.sp`` take their
+       levels from vdd, and ``supply`` steps them with the supply, so
+       ``supply.shift_pct`` holds the switch resistance at each supply.

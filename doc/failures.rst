@@ -66,3 +66,29 @@ found and the fix is in the circuit or bench named.
        high.
      - A 2 um clamp could not sink 200 uA at that corner.
      - The clamp is 4 um wide.
+   * - 8
+     - The first bank stepped by up to 3.46 % at tt in the code-stepped
+       run, above the 3 % limit, at the carries into bit 1 and bit 2.
+     - Each LSB plate carried a 185 um res_high_po bias resistor, whose
+       3.2 fF of poly to the substrate left the LSB about 20 % light, and
+       every bit had the same 2 um of switch per unit pair.
+     - The plate bias is res_xhigh_po of 40 um / 2^k (0.65 fF on the LSB
+       plate) and the switch width per unit pair is graded by bit. The
+       worst tt step is 2.893 % (``runs/trim_step``).
+   * - 9
+     - The trim stress deck printed no comparison and left a file named
+       ``0)`` in its run folder.
+     - ngspice takes ``>`` inside a control-block ``let`` or ``if`` as an
+       output redirection.
+     - ``bench/blocks/trim_stress_measure.sp`` compares with ``gt`` and
+       ``lt``, and ``tests/trim_stress.test`` checks a known and a swapped
+       case.
+   * - 10
+     - With 50 fF of coupling the detuning run gave 4.4 deg of phase for
+       1 % of load mismatch between the cores, so the 1.6 deg phase sigma
+       budget allowed only 0.36 % of detuning sigma.
+     - The phase error is the frequency mismatch between the cores divided
+       by the coupling strength, and 50 fF coupled the cores weakly.
+     - The coupling is nine unit cells (151 fF) on each path and the core
+       was retuned. The detuning run now gives 1.50 deg per percent and
+       allows 1.07 % (``runs/detune``).

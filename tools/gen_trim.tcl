@@ -2,17 +2,32 @@
 # ------------------------------------------------------------------------
 # gen_trim.tcl     Types out the 5-bit trim bank netlist
 # ------------------------------------------------------------------------
-# Usage: tclsh tools/gen_trim.tcl > circuit/bq_trim.spice
+# Usage: tclsh tools/gen_trim.tcl [name=value ...] > circuit/bq_trim.spice
+# A name=value argument overrides one of the settings below, for sweeps.
 
-set bits          5
-set unit_side     2.75
-set switch_finger 2.0
-set diffusion     0.29
+set bits       5
+set unit_side  2.75
+set diffusion  0.29
 
-# Divider units and plate bias, res_high_po 0.35 um wide
+# Switch width per unit pair, LSB first, one finger per unit pair
+set switch_width_um {0.75 1.9 2.2 2.1 1.9}
+
+# Divider units, res_high_po 0.35 um wide
 set divider_unit_um 14.0
 set divider_units   {5 5 2}
-set plate_bias_um   185.0
+
+# Plate bias, res_xhigh_po 0.35 um wide, LSB length
+set plate_bias_model sky130_fd_pr__res_xhigh_po
+set plate_bias_um    40.0
+
+# Plate wire load, fixed part and part per unit
+set wire_fixed_ff    1.0
+set wire_unit_ff     0.5
+
+foreach override $argv {
+    lassign [split $override =] name value
+    set $name $value
+}
 
 proc junction {width fingers} {
     global diffusion
@@ -49,10 +64,29 @@ foreach units $divider_units rail {bias_hi bias_lo vss} {
     }
 }
 
+puts ""
+puts "* ---------------------------------------------------------------- bits"
+puts "* Each plate is biased from the NAND of its bit and en through res_xhigh_po"
+puts "* of [format %g $plate_bias_um] um / 2^k, about 295 kohm / 2^k at tt, which is at least ten"
+puts "* times the reactance of the bit's units at 500 MHz at every corner. The"
+puts "* plates settle with a 5 ns time constant. res_high_po of that value put"
+puts "* 3.2 fF of poly on each LSB plate and left the LSB 20 % light, where the"
+puts "* 2 kohm/sq poly puts 0.65 fF."
+puts "* Plates go to the off level while en is low, so an on switch starts at the"
+puts "* off level and the enable step lands it near its on level."
+puts "* The switch width per unit pair is graded by bit ([join $switch_width_um {, }] um)."
+puts "* The switch lightens each unit it carries, and the plate wire and bias"
+puts "* resistor lighten the LSB most. The widths leave each bit about 2 % lighter"
+puts "* per unit than the next one up, because the period grows more slowly than"
+puts "* the capacitance and a strictly binary bank puts its largest steps at the"
+puts "* first carries."
+
 for {set bit 0} {$bit < $bits} {incr bit} {
     set units   [expr {1 << $bit}]
     set fingers $units
-    set width   [expr {$switch_finger * $fingers}]
+    set width   [format %.4g [expr {[lindex $switch_width_um $bit] * $units}]]
+    set bias_length [format %.2f [expr {double($plate_bias_um) / $units}]]
+
     puts ""
     puts "* ---------------------------------------------------------------- bit $bit, $units unit pairs"
     for {set unit 0} {$unit < $units} {incr unit} {
@@ -61,14 +95,10 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     for {set unit 0} {$unit < $units} {incr unit} {
         puts "xcap_n${bit}_$unit s_n plate_b$bit sky130_fd_pr__cap_mim_m3_1 w=$unit_side l=$unit_side"
     }
-    puts "* 2 um of switch per unit pair keeps Ron C near 10 ps at 1 V of drive"
+
     puts "xswitch$bit plate_a$bit trim$bit plate_b$bit vss sky130_fd_pr__nfet_01v8 w=$width l=0.15 nf=$fingers"
     puts "+ [junction $width $fingers]"
-    set bias_length [format %.2f [expr {$plate_bias_um / $units}]]
-    puts "* Plate bias at the complement of the bit, ten times the reactance of"
-    puts "* the bit's units, so every bit settles with the same 3 ns time constant"
-    puts "* Plates go to the off level while en is low, so an on switch starts at"
-    puts "* the off level and the enable step lands it near its on level."
+
     puts "xnand_pa$bit complement$bit trim$bit bias_hi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1"
     puts "+ [junction 1 1]"
     puts "xnand_pb$bit complement$bit en bias_hi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1"
@@ -77,14 +107,17 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     puts "+ [junction 0.5 1]"
     puts "xnand_nb$bit nand_mid$bit en bias_lo vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1"
     puts "+ [junction 0.5 1]"
-    puts "xbias_a$bit complement$bit plate_a$bit vss sky130_fd_pr__res_high_po w=0.35 l=$bias_length"
-    puts "xbias_b$bit complement$bit plate_b$bit vss sky130_fd_pr__res_high_po w=0.35 l=$bias_length"
+
+    puts "xbias_a$bit complement$bit plate_a$bit vss $plate_bias_model w=0.35 l=$bias_length"
+    puts "xbias_b$bit complement$bit plate_b$bit vss $plate_bias_model w=0.35 l=$bias_length"
 }
 
 puts ""
 puts "* ---------------------------------------------------------------- wire loads"
+puts "* Keep these in the simulated schematic once the bank is drawn, with the"
+puts "* extracted values, and leave them out of the LVS netlist only."
 for {set bit 0} {$bit < $bits} {incr bit} {
-    set load [expr {1 + (1 << $bit) * 0.5}]
+    set load [format %.4g [expr {$wire_fixed_ff + (1 << $bit) * $wire_unit_ff}]]
     puts "cw_plate_a$bit plate_a$bit vss ${load}f"
     puts "cw_plate_b$bit plate_b$bit vss ${load}f"
 }

@@ -1,5 +1,9 @@
-BQ500 bias and buffer blocks: design notes
-==========================================
+.. ------------------------------------------------------------------------
+.. bias_buffer.rst     Bias and buffer blocks, design and results
+.. ------------------------------------------------------------------------
+
+BQ500 bias and buffer blocks
+============================
 
 1. bq_bias
 ----------
@@ -13,11 +17,11 @@ inverter inside the block drives the clamp from en. No switch sits between
 iref and vbn, and the enable edge therefore only has to charge the vbn line
 with iref. The block draws no current from vdd apart from the inverter leakage.
 
-The port order is as follows.
+The port order is as follows::
 
     .subckt bq_bias iref en vbn vdd vss
 
-The devices and their reasons are listed below.
+The devices and their reasons are listed below::
 
     Device          Size (um)                  Reason
     xdiode1, 2      w=8 l=0.5 nf=2 each        two units, 100 uA each, repeated to match the tails
@@ -39,11 +43,11 @@ The buffer is a CML stage. An nfet_01v8 pair steers the current of a tail of
 three repeated unit instances on vbn (0.3 mA) into two res_generic_po loads.
 The in_p device drains into out_n, so out_p rises with in_p.
 
-The port order is as follows.
+The port order is as follows::
 
     .subckt bq_buf in_p in_n out_p out_n vbn vdd vss
 
-The devices and their reasons are listed below.
+The devices and their reasons are listed below::
 
     Device            Size (um)               Reason
     xload_p, xload_n  res_generic_po w=2 l=51 1.26 kohm at tt (48.2 ohm/sq, effective width 1.944 um), w=2 halves the mismatch of w=1
@@ -73,6 +77,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap
 high) and ff (1.9 V, 85 C, res and cap low).
 
 3.1 bias_settle
+~~~~~~~~~~~~~~~
 
 The testbench `bench/blocks/bias_settle.sp` loads vbn with 32 units (four core
 tails of 5 and four buffer tails of 3, drains at 0.6 V) and 150 fF of route,
@@ -82,7 +87,7 @@ the last time that vbn enters the 1 % band around its mean over 55 to 60 ns.
 unit_current_ua is the load current over 32, and bias_supply_ua the vdd
 current of the block, both at the end of the run.
 
-The results are given in the following table.
+The results are given in the following table::
 
     Corner                  settle (ns)  vbn (mV)  vbn off (mV)  unit (uA)  vdd (uA)
     tt                      4.63         841.8     40.5          98.04      0.0003
@@ -97,6 +102,7 @@ The limit of 20 ns is met with more than 15 ns of margin. The unit current is
 on the diode.
 
 3.2 buf_load
+~~~~~~~~~~~~
 
 The testbench `bench/blocks/buf_load.sp` drives in_p and in_n from
 complementary 500 MHz pulses between vdd and vdd - 0.45 V with 50 ps edges
@@ -108,7 +114,7 @@ zero-crossing delays from the input pins, buf_input_ff the charge drawn by
 in_p over one rising edge divided by the drive step (Miller and cw_in
 included), and buf_tail_mv the lowest tail node voltage.
 
-The results are given in the following table.
+The results are given in the following table::
 
     Corner                  amp (mV)  delay (ps)  current (uA)  input (fF)  tail min (mV)
     tt                      377.0     49.2        298.5         9.70        652
@@ -128,31 +134,13 @@ the tail Vds is 0.596 V against a vdsat of 0.147 V (device operating point,
 ss), and the pair Vds is 0.686 V against a vdsat of 0.140 V.
 
 The amplitude at ff for smaller input swings is given below, because the core
-swing shrinks with res low.
+swing shrinks with res low::
 
     Input swing (V)   0.45    0.40    0.35    0.30
     amp at ff (mV)    347.9   343.9   334.8   316.9
     amp at ss (mV)    408.3   407.5   404.0   392.7
 
-4. Failures and fixes
----------------------
-
-The failures met during the first cut are listed below.
-
-    Failure                                  Cause                                             Fix
-    vbn settled in 37.9 ns at ss, and        the first bq_bias had a transmission gate from    the gate was removed, iref drives vbn directly
-    unit current read 82.7 uA (still         the diode node to vbn. With both ends near        and the clamp sinks iref while disabled
-    rising at 60 ns)                         0.87 V, body effect at ss, -40 C and 1.7 V
-                                             left the nfet and the pfet nearly off
-    netlist error on the iref link           res_generic_po is a subcircuit in the kit         instance named x..., not r...
-    delay measures failed in buf_load        meas trig does not take v(a,b)                    differential vectors made with let first
-
-The first cut of bq_bias (pass gate w = 4 l = 0.15 nf = 2 for both types,
-clamp w = 2) settled in 7.5 ns at tt and 6.1 ns at ff but missed ss as shown.
-The clamp was widened from 2 to 4 um afterwards, because it held vbn at 121 mV
-at ss and 85 C with res high. Its larger drain adds about 0.2 ns of settling.
-
-5. Open points
+4. Open points
 --------------
 
 The settling bench holds the tail drains at a fixed 0.6 V, so kick-back from
