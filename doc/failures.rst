@@ -92,3 +92,12 @@ found and the fix is in the circuit or bench named.
      - The coupling is nine unit cells (151 fF) on each path and the core
        was retuned. The detuning run now gives 1.50 deg per percent and
        allows 1.07 % (``runs/detune``).
+   * - 11
+     - The present bank steps by 3.035 % at ss from code 1 to code 2, above
+       the 3 % limit, while ff has 0.001 of trim range to spare.
+     - The core's period grows about 8 % faster per femtofarad at code 0
+       than on average over the codes, and the ss corner's high MIM
+       capacitance widens its range about 0.03 above ff's.
+     - Not fixed. Two regradings of the switch widths traded the ss step
+       against the ff range (``runs/trim_step``), and the row stays on the
+       pending list.
