@@ -79,7 +79,8 @@ and whether that run exists yet.
      - Loads of at least 800 um2, phase sigma at most 1.6 deg, Cx chosen
        from the measured sensitivity to a deliberate detuning.
      - ``make detune`` (degrees per percent), ``quad_error_mismatch`` over
-       20 samples. A second draw of seeds is not run yet.
+       20 samples, 1.895 deg worst at tt on the schematic
+       (``runs/signoff``). A second draw of seeds is not run yet.
    * - 8
      - The kit's RC product spans a ratio of 1.94 over every corner and
        temperature, beyond a 5-bit bank with 3 % steps.

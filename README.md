@@ -29,14 +29,46 @@ drive the four mixers of a double-quadrature down-converter.
 
 ## 1. Results
 
-The table below gives every figure of the specification as it stands. Each
-figure names the sign-off run that made it and comes from the schematic with
-estimated wire loads (no block is drawn yet, and no Verilog-A model exists
-yet). The corners are tt (1.8 V, 27 C), ss (ss devices, res and cap high,
+Every figure in this section comes from the schematic with estimated wire
+loads, since no block is drawn yet and no Verilog-A model exists yet. The corners are tt (1.8 V, 27 C), ss (ss devices, res and cap high,
 1.7 V, -40 C) and ff (ff devices, res and cap low, 1.9 V, 85 C). The
 function, supply and temperature benches use code 13.
 
-@RESULTS@
+The table below is copied from the sign-off run recorded in
+`runs/signoff` (schematic, 2026-12-24). The mismatch row is the worst of 20
+fixed-seed samples at tt. The rows after the specification's own are rows of
+this project that judge the bias block and the trim switches.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| main_typical, I to Q phase (deg) | 80 to 100 | 89.96 | | | met |
+| main_corners, smallest LO amplitude (mV) | at least 250 | 371.8 | 407.9 | 320.6 | met |
+| trim_monotonic, smallest step down (%) | at least 0 | 1.308 | 1.335 | 1.278 | met |
+| trim_step, largest step (%) | at most 3 | 2.893 | 3.035 | 2.868 | missed at ss, pending |
+| trim_range, f(0) / f(31) | at least 1.85 | 1.877 | 1.902 | 1.851 | met |
+| trim_accuracy, error at chosen code (%) | -1.5 to 1.5 | -0.142 | 0.069 | 0.654 | met |
+| chosen trim code | | 12 | 2 | 27 | |
+| quad_error at chosen code (deg) | at most 2 | 0.041 | 0.061 | 0.023 | met |
+| quad_error_mismatch, 20 samples (deg) | at most 5 | 1.895 | | | met |
+| stretch, quad_error under mismatch (deg) | at most 2 | 1.895 | | | met |
+| iq_imbalance (dB) | at most 0.5 | 0.00003 | 0.00057 | 0.00001 | met |
+| lock_pos, enable to lock (ns) | at most 150 | 6.46 | 28.60 | 27.18 | met |
+| lock_neg, enable to lock (ns) | at most 150 | 6.46 | 28.65 | 27.22 | met |
+| supply_pushing, 1.7 to 1.9 V (%) | at most 2 | 0.560 | 0.754 | 0.343 | met |
+| stretch, temp_drift 0 to 70 C (%) | at most 3 | 4.71 | 5.20 | 4.07 | missed, pending |
+| power at 1.8 V (mW) | at most 7.5 | 3.787 | | | met |
+| model_agreement (%) | at most 3 | | | | no model yet, pending |
+| vbn_settle (ns) | at most 20 | 3.21 | 3.08 | 3.31 | met |
+| trim_on_vgs at 1.9 V (V) | at most 1.9 | 1.620 | 1.625 | 1.613 | met |
+| trim_off_vgs, worst of 1.7 and 1.9 V (V) | at least 0 | 0.225 | 0.244 | 0.319 | met |
+| trim_plate_high at 1.9 V (V) | at most 1.9 | 1.325 | 1.330 | 1.381 | met |
+| trim_plate_low, worst of 1.7 and 1.9 V (V) | at least 0 | 0.225 | 0.239 | 0.260 | met |
+
+The run ended in `SIGNOFF OPEN`. The planted fault that wires the crossed
+coupling path direct failed `main_typical`, as it must. The open items are
+listed in `signoff/pending`, which CI prints. They are the ss trim step, the
+model and its agreement row, the drawn and extracted core, the spread split,
+the datasheet, the corner crossings and the temperature stretch row.
 
 ## 2. Getting started
 
@@ -130,4 +162,22 @@ under `runs/`. The sweeps need gnuplot for their plots.
 
 ## 6. Run time
 
-@RUNTIME@
+The times below come from the sign-off run recorded in `runs/signoff`, one
+run of `.ci/run` in a fresh clone with an empty HOME on the 8 cores of the
+build machine. Each ngspice run uses one thread, and a bench's time is the
+sum over its run folders of the time from the first file to the last, which
+stands for its CPU time.
+
+| Bench | Runs | CPU (s) | Longest run (s) |
+|---|---|---|---|
+| function | 3 | 243 | 81 |
+| trim_steps | 3 | 354 | 120 |
+| trimmed (search and final run) | 23 | 3592 | 167 |
+| supply | 3 | 178 | 60 |
+| tempco | 3 | 184 | 62 |
+| bias_settle | 3 | 2 | 1 |
+| trim_stress | 6 | 381 | 65 |
+
+The whole of `.ci/run` took 733 s of wall time and 4989 s of user CPU. The
+spec check took 650 s and the fault check 69 s of that wall time, and
+`make test` takes under 10 s.
