@@ -28,6 +28,23 @@ proc sine_file {name period cycles amplitude} {
     return [makeFile $text $name]
 }
 
+# Four outputs of one frequency (Hz), each lagging lo0 by its lag (deg),
+# with one amplitude (V). An amplitude of 0 stands for a stopped oscillator.
+proc quad_file {name frequency lags amplitude} {
+    set pi [expr {acos(-1)}]
+    set step 20e-12
+    set text " time lo0 lo90 lo180 lo270\n"
+    for {set index 0} {$index * $step <= 100e-9} {incr index} {
+        set time [expr {$index * $step}]
+        set line [format " %.10e" $time]
+        foreach lag $lags {
+            append line [format " %.8e" [expr {$amplitude * sin(2 * $pi * $frequency * $time - $lag * $pi / 180)}]]
+        }
+        append text $line\n
+    }
+    return [makeFile $text $name]
+}
+
 # ------------------------------------------------------------------------
 # Period
 # ------------------------------------------------------------------------
@@ -42,6 +59,26 @@ test period-2 {missing file fails} -body {
 } -returnCodes error -match glob -result {*no such file*}
 
 # ------------------------------------------------------------------------
+# Whole-circuit figures
+# ------------------------------------------------------------------------
+
+test trimmed-1 {Q 87 deg behind I at 500 MHz} -body {
+    set figures [sweep::trimmed [quad_file quad.dat 500e6 {0 87 180 270} 0.4]]
+    dict with figures {}
+    list $locked $freq_mhz $iq_phase_deg $quad_error_deg $lo_amplitude_mv
+} -result {1 500.000 87.000 3.000 400.0}
+
+test trimmed-2 {Q 87 deg ahead of I keeps its sign} -body {
+    set figures [sweep::trimmed [quad_file lead.dat 500e6 {0 -87 -180 -270} 0.4]]
+    list [dict get $figures locked] [dict get $figures iq_phase_deg] [dict get $figures quad_error_deg]
+} -result {1 -87.000 177.000}
+
+test trimmed-3 {missing file is not locked and has no figures} -body {
+    set figures [sweep::trimmed [file join $scratch absent.dat]]
+    list [dict get $figures locked] [dict get $figures freq_mhz] [dict get $figures iq_phase_deg]
+} -result {0 {} {}}
+
+# ------------------------------------------------------------------------
 # Line fit
 # ------------------------------------------------------------------------
 
@@ -53,6 +90,9 @@ test fit-1 {exact line} -body {
 # ------------------------------------------------------------------------
 # Summary
 # ------------------------------------------------------------------------
+
+# sweep::trimmed writes its post.log beside the waveform.
+removeFile post.log
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

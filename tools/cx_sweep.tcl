@@ -252,17 +252,25 @@ proc sweep::cpu_seconds {deck} {
 }
 
 # ---------------------------------------------------------------- measurements
-# Runs bq_post.tcl trimmed and returns its figures with locked 1 or 0.
+# Runs bq_post.tcl trimmed and returns locked (1 or 0) and the sweep
+# figures, formatted, each empty where bq_post.tcl printed none.
 proc sweep::trimmed {wave} {
     variable post
     set status [catch {exec [info nameofexecutable] $post trimmed $wave 2>@1} output]
     regsub {\n?child process exited abnormally$} $output {} output
     write_file [file join [file dirname $wave] post.log] $output\n
 
-    set figures [dict create locked [expr {$status == 0}]]
+    set printed {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
+            dict set printed $name $value
+        }
+    }
+    set figures [dict create locked [expr {$status == 0}]]
+    foreach {name format} {freq_mhz %.3f iq_phase_deg %.3f quad_error_deg %.3f lo_amplitude_mv %.1f} {
+        dict set figures $name ""
+        if {[dict exists $printed $name]} {
+            dict set figures $name [format $format [dict get $printed $name]]
         }
     }
     return $figures
@@ -435,13 +443,7 @@ proc cx::main {arguments} {
                 dict set row lo_amplitude_mv [format %.1f [expr {1e3 * $swing}]]
             }
         } else {
-            set figures [sweep::trimmed $wave]
-            dict set row locked [dict get $figures locked]
-            foreach {name format} {freq_mhz %.3f iq_phase_deg %.3f quad_error_deg %.3f lo_amplitude_mv %.1f} {
-                if {[dict exists $figures $name]} {
-                    dict set row $name [format $format [dict get $figures $name]]
-                }
-            }
+            set row [dict merge $row [sweep::trimmed $wave]]
         }
         lappend table $row
     }

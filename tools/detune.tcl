@@ -93,13 +93,6 @@ proc detune::main {arguments} {
     foreach percent $steps deck $decks {
         set cpu [expr {$cpu + [sweep::cpu_seconds $deck]}]
         set figures [sweep::trimmed [file join [file dirname $deck] lo.dat]]
-        foreach {name format} {freq_mhz %.3f iq_phase_deg %.3f quad_error_deg %.3f lo_amplitude_mv %.1f} {
-            if {[dict exists $figures $name]} {
-                dict set figures $name [format $format [dict get $figures $name]]
-            } else {
-                dict set figures $name ""
-            }
-        }
         dict set measured $percent $figures
         dict with figures {
             append csv "$percent,$freq_mhz,$iq_phase_deg,$quad_error_deg,$lo_amplitude_mv,$locked\n"
