@@ -73,7 +73,12 @@ test trimmed-2 {Q 87 deg ahead of I keeps its sign} -body {
     list [dict get $figures locked] [dict get $figures iq_phase_deg] [dict get $figures quad_error_deg]
 } -result {1 -87.000 177.000}
 
-test trimmed-3 {missing file is not locked and has no figures} -body {
+test trimmed-3 {stopped oscillator is not locked and has no figures} -body {
+    set figures [sweep::trimmed [quad_file stopped.dat 500e6 {0 90 180 270} 0.0]]
+    list [dict get $figures locked] [dict get $figures freq_mhz] [dict get $figures iq_phase_deg]
+} -result {0 {} {}}
+
+test trimmed-4 {missing file is not locked and has no figures} -body {
     set figures [sweep::trimmed [file join $scratch absent.dat]]
     list [dict get $figures locked] [dict get $figures freq_mhz] [dict get $figures iq_phase_deg]
 } -result {0 {} {}}

@@ -254,6 +254,8 @@ proc sweep::cpu_seconds {deck} {
 # ---------------------------------------------------------------- measurements
 # Runs bq_post.tcl trimmed and returns locked (1 or 0) and the sweep
 # figures, formatted, each empty where bq_post.tcl printed none.
+# bq_post.tcl exits 0 on a stopped oscillator and only leaves its figures
+# out, so locked needs every figure as well as a clean exit.
 proc sweep::trimmed {wave} {
     variable post
     set status [catch {exec [info nameofexecutable] $post trimmed $wave 2>@1} output]
@@ -271,6 +273,8 @@ proc sweep::trimmed {wave} {
         dict set figures $name ""
         if {[dict exists $printed $name]} {
             dict set figures $name [format $format [dict get $printed $name]]
+        } else {
+            dict set figures locked 0
         }
     }
     return $figures
