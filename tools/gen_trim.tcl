@@ -25,7 +25,10 @@ set wire_fixed_ff    1.0
 set wire_unit_ff     0.5
 
 foreach override $argv {
-    lassign [split $override =] name value
+    if {![regexp {^(\w+)=(.*)$} $override -> name value] || ![info exists $name]} {
+        puts stderr "gen_trim.tcl: $override is not name=value of a setting"
+        exit 1
+    }
     set $name $value
 }
 
