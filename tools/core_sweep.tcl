@@ -54,9 +54,9 @@ proc core::built_ff {source corner} {
     set text [sweep::read_file [file join $source bq_core.spice]]
     set total 0.0
     set counts {xtime 0 xkick 0}
+    lassign [sweep::mim $corner] area growth
     foreach {line kind w l} [regexp -all -inline -line \
             {^(xtime|xkick)_\S+\s.*sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)} $text] {
-        lassign [sweep::mim $corner] area growth
         set weight [expr {$kind eq "xtime" ? 1.0 : 0.5}]
         set total [expr {$total + $weight * $area * ($w + $growth) * ($l + $growth)}]
         dict incr counts $kind
