@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------
 * bq_couple.spice     Capacitive quadrature coupling between the cores
 * ------------------------------------------------------------------------
-* Each path is nine unit cells (151 fF). The coupling sweep puts the phase
-* sensitivity there at 0.9 deg per percent of detuning between the cores.
+* Each path is nine unit cells (151 fF). The detuning run gives 1.50 deg
+* of phase per percent of load detuning between the cores (runs/detune).
 * The direct path runs from core I to core Q, the crossed one back.
 
 .subckt bq_couple i_p i_n q_p q_n si_p si_n sq_p sq_n
