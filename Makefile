@@ -5,7 +5,7 @@
 CONFIG ?= signoff/bq_lo.toml
 CORNER ?= tt
 
-.PHONY: all function test check-generated trim-netlist signoff bias stress
+.PHONY: all function test check-generated trim-netlist signoff bias stress blocks
 
 all: test
 
@@ -37,5 +37,8 @@ bias:
 
 stress:
 	signoff sim $(CONFIG) trim_stress --corner $(CORNER) --at vdd=1.9
+
+blocks:
+	tclsh tools/block_runs.tcl
 
 -include tools/sweeps.mk

@@ -101,3 +101,14 @@ found and the fix is in the circuit or bench named.
      - Not fixed. Two regradings of the switch widths traded the ss step
        against the ff range (``runs/trim_step``), and the row stays on the
        pending list.
+   * - 12
+     - The bias and buffer block benches still loaded vbn with core tails
+       of 12 um and drove the buffer through 450 ohm after the core was
+       retuned to 13 um tails and 1.39 kohm loads, so their figures
+       described the earlier core.
+     - The block benches copy the core's tail and load values by hand, and
+       the retune did not touch them.
+     - ``bench/blocks/bias_settle.sp`` now carries 13 um core tails and
+       ``bench/blocks/buf_load.sp`` a 1.39 kohm drive. ``runs/bias_buffer``
+       holds the new figures, with settling at most 3.46 ns and the buffer
+       amplitude at least 309.3 mV (schematic).

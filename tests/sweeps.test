@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# sweeps.test     Tests of the sweep period and line fits
+# sweeps.test     Tests of the sweep and block-run helpers
 # ------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -12,6 +12,7 @@ file mkdir $scratch
 configure -tmpdir $scratch {*}$argv
 
 source [file join [file dirname $here] tools cx_sweep.tcl]
+source [file join [file dirname $here] tools block_runs.tcl]
 
 # ------------------------------------------------------------------------
 # Synthetic waveform
@@ -96,8 +97,40 @@ test fit-1 {exact line} -body {
 # Summary
 # ------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------
+# Block-run figures
+# ------------------------------------------------------------------------
+
+# A run folder holding run.log with the given text.
+proc block_log {name text} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    sweep::write_file [file join $folder run.log] $text
+    return [file join $folder run.sp]
+}
+
+test blocks-1 {printed figures are read by name} -body {
+    set deck [block_log known "Note: x\nvbn_settle_ns = 3.262123e+00\nvbn_final_mv = 8.4176e+02\n"]
+    blocks::figures $deck {vbn_final_mv vbn_settle_ns}
+} -result {vbn_final_mv 8.4176e+02 vbn_settle_ns 3.262123e+00}
+
+test blocks-2 {a figure not printed fails} -body {
+    blocks::figures [block_log partial "vbn_settle_ns = 3.26\n"] {vbn_settle_ns vbn_off_mv}
+} -returnCodes error -result {partial: no value for vbn_off_mv}
+
+test blocks-3 {a garbled value fails} -body {
+    blocks::figures [block_log garbled "vbn_settle_ns = 3.2.6\n"] {vbn_settle_ns}
+} -returnCodes error -result {garbled: no value for vbn_settle_ns}
+
+test blocks-4 {a missing log fails} -body {
+    blocks::figures [file join $scratch nothing run.sp] {vbn_settle_ns}
+} -returnCodes error -match glob -result {*no such file*}
+
 # sweep::trimmed writes its post.log beside the waveform.
 removeFile post.log
+foreach name {known partial garbled} {
+    removeDirectory $name
+}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -59,13 +59,18 @@ proc sweep::read_file {path} {
 
 # ---------------------------------------------------------------- model header
 proc sweep::header {corner} {
-    variable kit
     variable corners
+    return [header_of $corner [dict get $corners $corner]]
+}
+
+# Header of any fet, res and cap corner at any supply and temperature.
+proc sweep::header_of {label condition} {
+    variable kit
     variable rescap
-    lassign [dict get $corners $corner] fet res cap vdd temperature
+    lassign $condition fet res cap vdd temperature
     set combination "res_[dict get $rescap $res]__cap_[dict get $rescap $cap]"
 
-    set text "* $corner, $vdd V, $temperature C\n"
+    set text "* $label, $vdd V, $temperature C\n"
     foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
         append text ".param $name=0\n"
     }

@@ -21,10 +21,11 @@ ren_source  en_drive  en       1k
 xbias iref en vbn vdd_bias 0 bq_bias
 
 * ---------------------------------------------------------------- tail load
-* Four core tails of 1.5 units and four buffer tails of 3 units, drains
-* held at 0.6 V. The route capacitance stands for the top-level vbn wiring.
+* Four core tails of 1.625 units (as in bq_core) and four buffer tails of
+* 3 units, drains held at 0.6 V. The route capacitance stands for the
+* top-level vbn wiring.
 .subckt core_tail d g s
-x1 d g s s sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+x1 d g s s sky130_fd_pr__nfet_01v8 w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 .ends core_tail
 
 .subckt buffer_tail d g s
@@ -70,7 +71,7 @@ meas tran bias_end   avg i(vbias)       from=55n to=60n
 let vbn_settle_ns   = (t_settled - t_enable) * 1e9
 let vbn_final_mv    = vbn_end * 1e3
 let vbn_off_mv      = vbn_off * 1e3
-let unit_current_ua = -tail_end / 18 * 1e6
+let unit_current_ua = -tail_end / 18.5 * 1e6
 let bias_supply_ua  = -bias_end * 1e6
 print vbn_settle_ns vbn_final_mv vbn_off_mv unit_current_ua bias_supply_ua
 .endc

@@ -8,6 +8,8 @@ buf_load: bq_buf at 500 MHz into the mixer-input load
 .include ../../circuit/bq_buf.spice
 .param vdd=1.8
 .param swing=0.45
+.param rsource=1390
+.csparam rsource={rsource}
 .option num_threads=1
 
 * ---------------------------------------------------------------- supplies
@@ -21,11 +23,12 @@ ren_source  vdd       en    1k
 xbias iref en vbn vdd 0 bq_bias
 
 * ---------------------------------------------------------------- core drain drive
-* Drain levels vdd and vdd - 0.45 V at 500 MHz through the 450 ohm core load.
+* Drain levels vdd and vdd - swing at 500 MHz through the core load
+* resistance at tt (bq_core xload_p, xload_n).
 vdrive_p    drive_p  0  pulse({vdd-swing} {vdd} 0 50p 50p 950p 2n)
 vdrive_n    drive_n  0  pulse({vdd} {vdd-swing} 0 50p 50p 950p 2n)
-rdrive_p    drive_p  in_p  450
-rdrive_n    drive_n  in_n  450
+rdrive_p    drive_p  in_p  {rsource}
+rdrive_n    drive_n  in_n  {rsource}
 
 xbuf in_p in_n out_p out_n vbn vdd_buf 0 bq_buf
 
@@ -61,7 +64,7 @@ meas tran delay_fall trig in_diff val=0 fall=1 td=12n targ out_diff val=0 fall=1
 
 * supply current, and input charge over one rising edge of in_p
 meas tran supply_avg avg i(vbuffer) from=12n to=20n
-let input_current = (v(drive_p) - v(in_p)) / 450
+let input_current = (v(drive_p) - v(in_p)) / rsource
 meas tran drive_high max v(drive_p) from=11n to=13n
 meas tran drive_low  min v(drive_p) from=11n to=13n
 meas tran input_charge integ input_current from=11.95n to=12.9n

@@ -159,6 +159,7 @@ under `runs/`. The sweeps need gnuplot for their plots.
 | `make detune` | whole circuit at tt with core Q's loads 1 % long and short, degrees per percent |
 | `make stress` | switch terminal voltages of the bank at 1.9 V through enable and disable edges, as the trim_stress rows |
 | `make bias` | vbn settling of the bias block under its tail load |
+| `make blocks` | bias and buffer block benches at the corners and crossings of `doc/bias_buffer.rst` |
 
 ## 6. Run time
 
