@@ -117,7 +117,7 @@ outcome of each.
        rows ``trim_on_vgs`` and ``trim_plate_high`` judge it at 1.9 V, and
        ``trim_off_vgs`` and ``trim_plate_low`` at 1.7 and 1.9 V, at every
        corner. At tt and 1.9 V the largest on-switch gate-source voltage is
-       1.620 V and the highest plate 1.325 V (``make stress``, schematic).
+       1.620 V and the highest plate 1.325 V (``runs/signoff``, schematic).
    * - 10
      - Rows meant for the schematic lose their wire loads once the core is
        drawn, so trim range and mismatch are judged on a lighter circuit.

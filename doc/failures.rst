@@ -9,7 +9,9 @@ BQ500 design failures
 ---------------------
 
 Each failure below was seen in a simulation of this project. Its cause was
-found and the fix is in the circuit or bench named.
+found and the fix is in the circuit or bench named. Every figure comes from
+the schematic. The runs of a failing version are not kept under ``runs/``
+unless the entry names one.
 
 .. list-table::
    :header-rows: 1
@@ -50,6 +52,8 @@ found and the fix is in the circuit or bench named.
        with 51 ns.
      - The plate resistor of bit k is 190 kohm / 2^k, ten times the
        reactance of that bit's units, so every bit settles in about 3 ns.
+       Entry 8 later made it res_xhigh_po of about 295 kohm / 2^k, which
+       settles with a 5 ns time constant.
    * - 5
      - The temperature bench gave the same frequency at 0, 35 and 70 C.
      - A ``reset`` between runs restored the header's ``.temp``.
