@@ -58,7 +58,7 @@ this project that judge the bias block and the trim switches.
 | stretch, temp_drift 0 to 70 C (%) | at most 3 | 4.71 | 5.20 | 4.07 | missed, pending |
 | power at 1.8 V (mW) | at most 7.5 | 3.787 | | | met |
 | model_agreement (%) | at most 3 | | | | no model yet, pending |
-| vbn_settle (ns) | at most 20 | 3.21 | 3.08 | 3.31 | met |
+| vbn_settle (ns) | at most 20 | 3.26 | 3.13 | 3.36 | met |
 | trim_on_vgs at 1.9 V (V) | at most 1.9 | 1.620 | 1.625 | 1.613 | met |
 | trim_off_vgs, worst of 1.7 and 1.9 V (V) | at least 0 | 0.225 | 0.244 | 0.319 | met |
 | trim_plate_high at 1.9 V (V) | at most 1.9 | 1.325 | 1.330 | 1.381 | met |
@@ -171,14 +171,14 @@ stands for its CPU time.
 
 | Bench | Runs | CPU (s) | Longest run (s) |
 |---|---|---|---|
-| function | 3 | 243 | 81 |
-| trim_steps | 3 | 354 | 120 |
-| trimmed (search and final run) | 23 | 3592 | 167 |
-| supply | 3 | 178 | 60 |
-| tempco | 3 | 184 | 62 |
-| bias_settle | 3 | 2 | 1 |
-| trim_stress | 6 | 381 | 65 |
+| function | 3 | 264 | 90 |
+| trim_steps | 3 | 392 | 132 |
+| trimmed (search and final run) | 23 | 3462 | 157 |
+| supply | 3 | 192 | 65 |
+| tempco | 3 | 194 | 67 |
+| bias_settle | 3 | 3 | 1 |
+| trim_stress | 6 | 390 | 66 |
 
-The whole of `.ci/run` took 733 s of wall time and 4989 s of user CPU. The
-spec check took 650 s and the fault check 69 s of that wall time, and
+The whole of `.ci/run` took 733 s of wall time and 4954 s of user CPU. The
+spec check took 647 s and the fault check 72 s of that wall time, and
 `make test` takes under 10 s.

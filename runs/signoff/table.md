@@ -16,7 +16,7 @@
 | stretch: frequency change from 0 to 70 C at a fixed code | at most 3 | 5.1955 | % | ss | 4.0721 | 5.1955 | missed on the schematic (stretch) |
 | supply power with buffers and reference current, locked | at most 7.5 | 3.7874 | mW | tt | 3.7874 | 3.7874 | met on the schematic |
 | model against transistors, quadrature-mode frequency over the coupling sweep | at most 3 |  | % |  |  |  | not measured |
-| vbn within 1 % of its final value after the enable edge, bias block under its tail load | at most 20 | 3.3079 | ns | ff | 3.0796 | 3.3079 | met on the schematic |
+| vbn within 1 % of its final value after the enable edge, bias block under its tail load | at most 20 | 3.3615 | ns | ff | 3.1275 | 3.3615 | met on the schematic |
 | largest gate-source voltage of an on trim switch | at most 1.9 | 1.6249 | V | ss vdd=1.9 | 1.6127 | 1.6249 | met on the schematic |
 | smallest source-to-gate voltage of an off trim switch, negative means conduction | at least 0 | 0.22495 | V | tt vdd=1.7 | 0.22495 | 0.43336 | met on the schematic |
 | highest inner plate voltage of the trim bank | at most 1.9 | 1.3808 | V | ff vdd=1.9 | 1.3249 | 1.3808 | met on the schematic |
