@@ -17,6 +17,7 @@ array set rule {
     min_amplitude   250.0
     segment_part    0.6
     segment_cycles  3
+    first_swing     0.05
 }
 
 set signals {lo0 lo90 lo180 lo270}
@@ -410,11 +411,39 @@ proc lock_time_ns {run enable_ns} {
 }
 
 # ------------------------------------------------------------------------
+# First swing of core I
+# ------------------------------------------------------------------------
+
+# The first swing is the first excursion of core I's differential drain
+# voltage past 5 % of its final swing after the enable edge. A positive kick
+# leaves s_p above s_n as the tails turn on, so pair_p conducts less and d_p
+# rises first. The kick's own feedthrough to the drains is under 1 mV and of
+# the opposite sign, so the threshold must stay well above it.
+proc first_swing_sign {wave run enable_ns} {
+    set times [dict get $wave time]
+    set values [dict get $wave core_i]
+    set swing [half_swing $times $values [dict get $run start] [dict get $run end]]
+    set threshold [expr {$::rule(first_swing) * $swing}]
+    if {$threshold < $::rule(min_hysteresis)} {
+        error [format "core_i swings %.1f mV over the last cycles" [expr {1e3 * $swing}]]
+    }
+
+    set begin [expr {$enable_ns * 1e-9}]
+    foreach time $times value $values {
+        if {$time >= $begin && abs($value) > $threshold} {
+            return [expr {$value > 0 ? 1 : -1}]
+        }
+    }
+    error "core_i never passes 5 % of its final swing after the enable edge"
+}
+
+# ------------------------------------------------------------------------
 # Modes
 # ------------------------------------------------------------------------
 
 proc measure_function {enable_ns positive negative} {
-    set columns [concat time $::signals]
+    set columns [concat time $::signals core_i]
+    set swings {}
 
     if {[attempt $positive {
         set wave [read_waveform $positive [concat $columns power]]
@@ -431,16 +460,33 @@ proc measure_function {enable_ns positive negative} {
         attempt $positive {report iq_imbalance_db [imbalance_db $run]}
         attempt $positive {report power_mw [mean_power_mw $wave $run]}
         attempt $positive {report lock_pos_ns [lock_time_ns $run $enable_ns]}
+        attempt $positive {
+            set sign [first_swing_sign $wave $run $enable_ns]
+            report first_swing_pos $sign
+            dict set swings positive [expr {$sign == 1}]
+        }
     }
 
-    attempt $negative {
+    if {[attempt $negative {
         set wave [read_waveform $negative $columns]
         set run [analyze_run $wave $::signals]
-        report lock_neg_ns [lock_time_ns $run $enable_ns]
+    }]} {
+        attempt $negative {report lock_neg_ns [lock_time_ns $run $enable_ns]}
+        attempt $negative {
+            set sign [first_swing_sign $wave $run $enable_ns]
+            report first_swing_neg $sign
+            dict set swings negative [expr {$sign == -1}]
+        }
+    }
+
+    # Runs of the two kick signs whose first swing follows the kick
+    if {[dict size $swings] == 2} {
+        report kick_follows [expr {[dict get $swings positive] + [dict get $swings negative]}]
     }
 
     check_figures {iq_phase_deg quad_error_deg freq_mhz lo_amplitude_mv
-        iq_imbalance_db power_mw lock_pos_ns lock_neg_ns}
+        iq_imbalance_db power_mw lock_pos_ns lock_neg_ns
+        first_swing_pos first_swing_neg kick_follows}
 }
 
 proc measure_trimmed {path target_mhz} {

@@ -9,12 +9,12 @@
 * ---------------------------------------------------------------- settings
 .param code       = 13
 .param enable_ns  = 5
-.param kick_ns    = 30
+.param kick_ns    = 6
 .param kick_level = 1.8
 
 .include lo_bench.sp
 .include lo_code.sp
-.save i(vsupply) v(vdd)
+.save i(vsupply) v(vdd) v(xdut.i_p) v(xdut.i_n)
 
 .control
 set num_threads=1
@@ -27,8 +27,9 @@ let lo0   = v(lo0_p)-v(lo0_n)
 let lo90  = v(lo90_p)-v(lo90_n)
 let lo180 = v(lo180_p)-v(lo180_n)
 let lo270 = v(lo270_p)-v(lo270_n)
+let core_i = v(xdut.i_p)-v(xdut.i_n)
 let power = -i(vsupply)*v(vdd)
-wrdata function_pos.dat lo0 lo90 lo180 lo270 power
+wrdata function_pos.dat lo0 lo90 lo180 lo270 core_i power
 
 * ---------------------------------------------------------------- negative kick
 alterparam kick_level = 0
@@ -38,6 +39,7 @@ let lo0   = v(lo0_p)-v(lo0_n)
 let lo90  = v(lo90_p)-v(lo90_n)
 let lo180 = v(lo180_p)-v(lo180_n)
 let lo270 = v(lo270_p)-v(lo270_n)
-wrdata function_neg.dat lo0 lo90 lo180 lo270
+let core_i = v(xdut.i_p)-v(xdut.i_n)
+wrdata function_neg.dat lo0 lo90 lo180 lo270 core_i
 .endc
 .end

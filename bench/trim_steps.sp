@@ -10,7 +10,7 @@
 * Code k is applied from first_ns + k step_ns. Bit b is a pulse train of
 * period 2^(b+1) steps, so the code counts up from zero.
 .param enable_ns = 5
-.param kick_ns   = 30
+.param kick_ns   = 6
 .param first_ns  = 45
 .param step_ns   = 25
 .param edge      = 100p

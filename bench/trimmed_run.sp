@@ -12,7 +12,7 @@
 * ---------------------------------------------------------------- settings
 .param code       = @CODE@
 .param enable_ns  = 5
-.param kick_ns    = 30
+.param kick_ns    = 6
 .param kick_level = 1.8
 
 .include @ROOT@/bench/lo_bench.sp

@@ -38,7 +38,8 @@ proc waveform {args} {
         -wobble     0
         -power      {5e-3 2e-3}
         -chirp      {}
-        -columns    {time lo0 lo90 lo180 lo270 power}
+        -kick       1
+        -columns    {time lo0 lo90 lo180 lo270 core_i power}
     } $args]
     dict with option {}
     set pi [expr {acos(-1)}]
@@ -87,6 +88,12 @@ proc waveform {args} {
         }
         lassign ${-power} mean swing
         set row(power) [expr {$mean + $swing * sin($theta)}]
+
+        # Core I starts at full swing with the sign of the kick
+        set row(core_i) $wobble
+        if {$time >= ${-start}} {
+            set row(core_i) [expr {${-kick} * 0.225 * sin(2 * $pi * ${-frequency} * ($time - ${-start}))}]
+        }
 
         set values {}
         foreach name ${-columns} {
@@ -386,6 +393,69 @@ test function-17 {missing option is a usage error} -body {
     set result [run_post function $quadrature $quadrature]
     list [dict get $result status] [dict get $result lines]
 } -result {1 0}
+
+# ------------------------------------------------------------------------
+# First swing of core I
+# ------------------------------------------------------------------------
+
+test swing-1 {first swings that follow both kicks} -body {
+    set positive [wave_file swing_up.txt -start 5e-9 -kick 1]
+    set negative [wave_file swing_down.txt -start 5e-9 -kick -1]
+    set result [run_post function --enable-ns 5 $positive $negative]
+    outcome $result \
+        [near $result first_swing_pos 1 0] \
+        [near $result first_swing_neg -1 0] \
+        [near $result kick_follows 2 0]
+} -result {0 {}}
+
+test swing-2 {a positive kick that starts core I downward} -body {
+    set positive [wave_file swing_wrong.txt -start 5e-9 -kick -1]
+    set negative [wave_file swing_down.txt -start 5e-9 -kick -1]
+    set result [run_post function --enable-ns 5 $positive $negative]
+    outcome $result \
+        [near $result first_swing_pos -1 0] \
+        [near $result first_swing_neg -1 0] \
+        [near $result kick_follows 1 0]
+} -result {0 {}}
+
+test swing-3 {both kicks swapped} -body {
+    set positive [wave_file swing_down.txt -start 5e-9 -kick -1]
+    set negative [wave_file swing_up.txt -start 5e-9 -kick 1]
+    set result [run_post function --enable-ns 5 $positive $negative]
+    outcome $result \
+        [near $result first_swing_pos -1 0] \
+        [near $result first_swing_neg 1 0] \
+        [near $result kick_follows 0 0]
+} -result {0 {}}
+
+test swing-4 {an excursion before the enable edge decides nothing} -body {
+    set positive [wave_file swing_early.txt -start 8e-9 -kick 1 -wobble -0.2]
+    set negative [wave_file swing_early_down.txt -start 8e-9 -kick -1 -wobble 0.2]
+    set result [run_post function --enable-ns 8 $positive $negative]
+    outcome $result \
+        [near $result first_swing_pos 1 0] \
+        [near $result first_swing_neg -1 0]
+} -result {0 {}}
+
+test swing-5 {an excursion after the enable edge counts} -body {
+    set positive [wave_file swing_early.txt -start 8e-9 -kick 1 -wobble -0.2]
+    set result [run_post function --enable-ns 2 $positive $quadrature]
+    outcome $result [near $result first_swing_pos -1 0] [near $result kick_follows 0 0]
+} -result {0 {}}
+
+test swing-6 {no core_i column rejects the file} -body {
+    set file [wave_file no_core.txt -columns {time lo0 lo90 lo180 lo270 power}]
+    set result [run_post function --enable-ns 0 $file $quadrature]
+    outcome $result [absent $result first_swing_pos kick_follows lock_pos_ns]
+} -result {1 {}}
+
+test swing-7 {core I that never swings gives no sign} -body {
+    set file [wave_file no_swing.txt -kick 0]
+    set result [run_post function --enable-ns 0 $file $quadrature]
+    outcome $result \
+        [absent $result first_swing_pos kick_follows] \
+        [near $result freq_mhz 500.0 0.01]
+} -result {0 {}}
 
 # ------------------------------------------------------------------------
 # Trimmed mode

@@ -200,7 +200,8 @@ def test_command_end_to_end(tmp_path, post):
     figures = dict(line.split(" = ")
                    for line in completed.stdout.splitlines())
     assert sorted(figures) == ["code", "freq_error_pct", "freq_mhz",
-                               "in_range", "quad_error_deg", "search_runs"]
+                               "in_range", "iq_phase_deg", "quad_error_deg",
+                               "search_runs"]
     assert figures["code"] == "14"
     assert figures["in_range"] == "1"
     assert 2 <= int(figures["search_runs"]) <= 6
@@ -208,6 +209,11 @@ def test_command_end_to_end(tmp_path, post):
     assert float(figures["freq_error_pct"]) == pytest.approx(
         100 * (float(figures["freq_mhz"]) - 500) / 500, abs=1e-3)
     assert float(figures["quad_error_deg"]) < 1
+
+    # Q lags I, so the signed phase is near +90 and matches the error
+    assert float(figures["iq_phase_deg"]) == pytest.approx(90.0, abs=1.0)
+    assert float(figures["quad_error_deg"]) == pytest.approx(
+        abs(float(figures["iq_phase_deg"]) - 90.0), abs=1e-3)
 
     deck = (run_dir / "final_code_14.sp").read_text()
     assert "@" not in deck

@@ -298,7 +298,8 @@ def main(argv=None):
         result, table = search(measure, arguments.target_mhz)
         write_table(os.path.join(run_dir, "trim_table.csv"), table)
         final = bench.run(f"final_code_{result.code:02d}", result.code,
-                          arguments.final_ns, ["freq_mhz", "quad_error_deg"])
+                          arguments.final_ns,
+                          ["freq_mhz", "iq_phase_deg", "quad_error_deg"])
     except (BenchError, TrimTableError, OSError) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1
@@ -308,6 +309,7 @@ def main(argv=None):
     print(f"code = {result.code}")
     print(f"freq_mhz = {freq_mhz:.4f}")
     print(f"freq_error_pct = {error_pct:.4f}")
+    print(f"iq_phase_deg = {final['iq_phase_deg']:.4f}")
     print(f"quad_error_deg = {final['quad_error_deg']:.4f}")
     print(f"search_runs = {len(table)}")
     print(f"in_range = {int(result.in_range)}")

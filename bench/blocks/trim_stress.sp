@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------- settings
 .param code       = 31
 .param enable_ns  = 5
-.param kick_ns    = 30
+.param kick_ns    = 6
 .param disable_ns = 200
 .param kick_level = 1.8
 
