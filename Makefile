@@ -5,7 +5,7 @@
 CONFIG ?= signoff/bq_lo.toml
 CORNER ?= tt
 
-.PHONY: all function test check-generated trim-netlist signoff bias stress blocks
+.PHONY: all function test check-generated trim-netlist signoff bias stress blocks crossings
 
 all: test
 
@@ -40,5 +40,9 @@ stress:
 
 blocks:
 	tclsh tools/block_runs.tcl
+
+crossings:
+	mkdir -p runs/crossings
+	tclsh tools/crossings.tcl > runs/crossings/figures.txt
 
 -include tools/sweeps.mk

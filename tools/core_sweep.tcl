@@ -65,11 +65,11 @@ proc core::built_ff {source corner} {
 }
 
 proc core::mixer_load {source} {
-    set text [sweep::read_file [file join $source lo_bench.sp]]
+    set text [sweep::read_file [file join $source mixer_load.sp]]
     set first [string first ".subckt mixer_load" $text]
     set last [string first ".ends" $text $first]
     if {$first < 0 || $last < 0} {
-        error "lo_bench.sp has no mixer_load subcircuit"
+        error "mixer_load.sp has no mixer_load subcircuit"
     }
     return [string range $text $first [expr {[string first \n $text $last] - 1}]]
 }
