@@ -5,7 +5,7 @@
 CONFIG ?= signoff/bq_lo.toml
 CORNER ?= tt
 
-.PHONY: all function test check-generated trim-netlist signoff bias stress blocks
+.PHONY: all function test check-generated trim-netlist signoff bias stress blocks layout lvs-netlist layout-png quad-signoff
 
 all: test
 
@@ -40,5 +40,25 @@ stress:
 
 blocks:
 	tclsh tools/block_runs.tcl
+
+# ---------------------------------------------------------------- layout of bq_quad
+# The cw_* wire loads stay in the simulated schematic and leave the LVS
+# netlist only. build/lvs/bq_quad.spice carries its sub-cells too.
+LVS_CELLS = bq_core bq_trim bq_couple
+
+lvs-netlist:
+	mkdir -p build/lvs
+	for f in circuit/*.spice; do grep -iv '^cw_' $$f > build/lvs/$$(basename $$f); done
+	cat $(LVS_CELLS:%=build/lvs/%.spice) circuit/bq_quad.spice | grep -iv '^cw_' > build/lvs/bq_quad.spice
+
+layout: lvs-netlist
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_quad.tcl < /dev/null
+
+layout-png:
+	$(PYTHON_EXE) tools/layout_png.py build/layout/bq_quad.gds doc/layout.png
+
+quad-signoff: layout
+	signoff run signoff/bq_quad.toml --only drc,lvs
 
 -include tools/sweeps.mk

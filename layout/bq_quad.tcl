@@ -1,0 +1,426 @@
+# ------------------------------------------------------------------------
+# bq_quad.tcl     Draws bq_quad in Magic with the kit's device generators
+# ------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_quad.tcl
+# (make layout). Writes build/layout/bq_quad.gds.
+#
+# Plan. Core I and its bank lie left of the vertical axis, core Q and its
+# bank are their mirror image on the right, and the coupling units sit on
+# the axis. Devices stand in rows (nfets, pfets, resistors, capacitors);
+# every terminal drops a straight stub (metal2 from metal1 terminals,
+# metal4 from MIM plates) onto a horizontal metal3 bus of its net above or
+# below its row, and nets with more than one bus are joined by metal2 spines
+# on the axis. Device sizes are read from circuit/*.spice; a multi-finger
+# transistor is drawn as nf single-finger devices of w/nf in parallel.
+
+snap internal
+set U 200                  ;# internal units per um
+set pitch 1.0              ;# bus track pitch, um
+set busw 0.4               ;# bus width, um
+
+proc u {um} { global U; return [expr {int(round($um * $U))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# ---------------------------------------------------------------- netlist
+# Device lines of one subcircuit: name -> {nets model params}
+proc read_subckt {file cell} {
+    set f [open $file]; set text [read $f]; close $f
+    regsub -all {\n\+} $text " " text
+    set devs [dict create]; set in 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set in 1; continue }
+        if {[regexp -nocase {^\.ends} $line]} { set in 0 }
+        if {!$in || ![regexp -nocase {^x} $line]} continue
+        set nets {}; set model ""; set par [dict create]
+        foreach tok [lrange $line 1 end] {
+            if {[regexp {^(\w+)=(.*)$} $tok -> k v]} { dict set par $k $v
+            } elseif {[string match sky130_* $tok]} { set model $tok
+            } else { lappend nets $tok }
+        }
+        dict set devs [lindex $line 0] [list $nets $model $par]
+    }
+    return $devs
+}
+
+# ---------------------------------------------------------------- devices
+# Each kind: generator, parameters, half width, half height, terminals.
+# A terminal is {local_x local_y layer dir}: layer m1 or m4, dir up or down.
+proc devdef {model w l} {
+    switch -glob $model {
+        *nfet_01v8 - *pfet_01v8 {
+            set sx [expr {$l / 2.0 + 0.145}]
+            set gy [expr {$w / 2.0 + ([string match *pfet* $model] ? 0.32 : 0.275)}]
+            return [list $model [list w $w l $l nf 1] [expr {$l / 2.0 + 0.715}] \
+                [expr {$w / 2.0 + 0.9}] \
+                [list d [list $sx 0 m1 down] g [list 0 $gy m1 up] s [list -$sx 0 m1 down]]]
+        }
+        *res_generic_po {
+            set hy [expr {$l / 2.0 + 1.075}]
+            return [list $model [list w $w l $l] [expr {$w / 2.0 + 0.565}] [expr {$l / 2.0 + 2.8}] \
+                [list a [list 0 $hy m1 up] b [list 0 -$hy m1 down]]]
+        }
+        *res_high_po - *res_xhigh_po {
+            set hy [expr {$l / 2.0 + 1.0}]
+            return [list ${model}_0p35 [list w $w l $l] 0.74 [expr {$l / 2.0 + 2.7}] \
+                [list a [list 0 $hy m1 up] b [list 0 -$hy m1 down]]]
+        }
+        *cap_mim_m3_1 {
+            return [list $model [list w $w l $l] 2.6 1.6 \
+                [list t [list -0.73 0 m4 down] b [list 2.045 0 m4 down]]]
+        }
+    }
+    error "no drawing for $model"
+}
+
+set made [dict create]
+proc celldef {gen params} {
+    global made
+    set name [string map {sky130_fd_pr__ "" . p} "${gen}_[join [dict values $params] _]"]
+    if {[dict exists $made $name]} { return $name }
+    set p [dict merge [sky130::${gen}_defaults] $params]
+    catch {set p [sky130::${gen}_check $p]}
+    cellname create $name
+    pushstack $name
+    sky130::${gen}_draw $p
+    property library sky130
+    property gencell $gen
+    property parameters $p
+    popstack
+    dict set made $name 1
+    return $name
+}
+
+# ---------------------------------------------------------------- placement
+# put ROW SIDE MODEL W L NETS: NETS pairs terminal names (d g s, a b, t b)
+# with nets. Side I grows left of the axis and is flipped, Q grows right.
+set rows {}
+set devices {}
+proc put {row side model w l nets {extra {}}} {
+    global cursor rows devices lastkey
+    set w [expr {double($w)}]; set l [expr {double($l)}]
+    lassign [devdef $model $w $l] gen params hw hh terms
+    if {![info exists cursor($row,$side)]} { set cursor($row,$side) 0; set lastkey($row,$side) "" }
+    if {[lsearch $rows $row] < 0} { lappend rows $row }
+    set key "$gen $params"
+    set gap [expr {$lastkey($row,$side) eq $key || $lastkey($row,$side) eq "" ? 0 : 2.0}]
+    set uc [expr {$cursor($row,$side) + $gap + $hw}]
+    set cursor($row,$side) [expr {$uc + $hw}]
+    set lastkey($row,$side) $key
+    lappend devices [list $row $side $gen $params $uc $hh $terms $nets $extra]
+}
+proc gap {row side um} { global cursor; set cursor($row,$side) [expr {$cursor($row,$side) + $um}] }
+
+# A netlist device, split into its fingers, with nets mapped by the side.
+proc netdev {row side devs name map {extra {}}} {
+    lassign [dict get $devs $name] nets model par
+    set m {}
+    foreach n $nets { lappend m [expr {[dict exists $map $n] ? [dict get $map $n] : "$side.$n"}] }
+    set w [dict get $par w]; set l [dict get $par l]
+    set nf [expr {[dict exists $par nf] ? [dict get $par nf] : 1}]
+    switch -glob $model {
+        *fet* { set t [list d [lindex $m 0] g [lindex $m 1] s [lindex $m 2]]
+                for {set f 0} {$f < $nf} {incr f} { put $row $side $model [expr {double($w) / $nf}] $l $t $extra } }
+        *res* { put $row $side $model $w $l [list a [lindex $m 0] b [lindex $m 1]] $extra }
+        *cap* { put $row $side $model $w $l [list t [lindex $m 0] b [lindex $m 1]] $extra }
+    }
+}
+proc dummy {row side model w l} {
+    switch -glob $model {
+        *fet* { put $row $side $model $w $l {d vss g vss s vss} tie }
+        *res* { put $row $side $model $w $l {a vss b vss} }
+        *cap* { put $row $side $model $w $l {t vss b vss} }
+    }
+}
+
+set core   [read_subckt circuit/bq_core.spice bq_core]
+set trim   [read_subckt circuit/bq_trim.spice bq_trim]
+set couple [read_subckt circuit/bq_couple.spice bq_couple]
+
+# ---------------------------------------------------------------- core
+# Nets of each core as bq_quad connects it.
+set coremap(I) {d_p i_p d_n i_n s_p si_p s_n si_n kick_p kick kick_n vss vbn vbn vdd vdd vss vss}
+set coremap(Q) {d_p q_p d_n q_n s_p sq_p s_n sq_n kick_p vss kick_n vss vbn vbn vdd vdd vss vss}
+set trimmap(I) {s_p si_p s_n si_n trim4 trim4 trim3 trim3 trim2 trim2 trim1 trim1 trim0 trim0 en en vdd vdd vss vss}
+set trimmap(Q) {s_p sq_p s_n sq_n trim4 trim4 trim3 trim3 trim2 trim2 trim1 trim1 trim0 trim0 en en vdd vdd vss vss}
+
+proc draw_core {side} {
+    global core coremap
+    set map $coremap($side)
+    # pair: fingers of pair_p and pair_n interdigitated, dummies at the ends
+    lassign [dict get $core xpair_p] nets model par
+    set fw [expr {double([dict get $par w]) / [dict get $par nf]}]; set fl [dict get $par l]
+    dummy nmos $side $model $fw $fl
+    set one [dict create]
+    foreach n {xpair_p xpair_n} {
+        lassign [dict get $core $n] nets model par
+        dict set one $n [dict create {*}[list nets $nets model $model par [dict replace $par nf 1 w $fw]]]
+    }
+    for {set f 0} {$f < [dict get $par nf]} {incr f} {
+        foreach n {xpair_p xpair_n} {
+            dict set core ${n}_f [list [dict get $one $n nets] [dict get $one $n model] [dict get $one $n par]]
+            netdev nmos $side $core ${n}_f $map
+        }
+    }
+    dummy nmos $side $model $fw $fl
+    # tails, each in its fingers, p n n p
+    lassign [dict get $core xtail_p] nets model par
+    set tw [expr {double([dict get $par w]) / [dict get $par nf]}]; set tl [dict get $par l]
+    dummy nmos $side $model $tw $tl
+    foreach n {xtail_p xtail_n xtail_n xtail_p} {
+        lassign [dict get $core $n] nets model par
+        dict set core ${n}_f [list $nets $model [dict replace $par nf 1 w $tw]]
+        netdev nmos $side $core ${n}_f $map
+    }
+    dummy nmos $side $model $tw $tl
+    # loads: each in four series segments, interleaved, dummies at the ends
+    lassign [dict get $core xload_p] nets model par
+    set w [dict get $par w]; set sl [expr {[dict get $par l] / 4.0}]
+    dummy res $side $model $w $sl
+    foreach k {1 2 3 4} {
+        foreach n {p n} {
+            set top [dict get $map d_$n]; set a "$side.load${n}_$k"
+            set chain [list vdd "$side.load${n}_1" "$side.load${n}_2" "$side.load${n}_3" $top]
+            set from [lindex $chain [expr {$k - 1}]]; set to [lindex $chain $k]
+            # odd segments run down from the upper node, even ones up
+            if {$k % 2} { put res $side $model $w $sl [list a $from b $to]
+            } else {      put res $side $model $w $sl [list a $to b $from] }
+        }
+    }
+    dummy res $side $model $w $sl
+    # timing units, half each way, and the kick units, dummies at the ends
+    lassign [dict get $core xtime_0] nets model par
+    dummy capc $side $model [dict get $par w] [dict get $par l]
+    for {set i 0} {$i < 14} {incr i} { netdev capc $side $core xtime_$i $map }
+    netdev capc $side $core xkick_p $map
+    netdev capc $side $core xkick_n $map
+    dummy capc $side $model [dict get $par w] [dict get $par l]
+}
+
+# ---------------------------------------------------------------- bank
+proc draw_bank {side} {
+    global trim trimmap
+    set map $trimmap($side)
+    # switches and NAND nfets
+    foreach bit {0 1 2 3 4} {
+        netdev nmos $side $trim xswitch$bit $map
+        netdev nmos $side $trim xnand_na$bit $map
+        netdev nmos $side $trim xnand_nb$bit $map
+    }
+    lassign [dict get $trim xnand_na0] nets model par
+    dummy nmos $side $model [dict get $par w] [dict get $par l]
+    # NAND pfets, the last one ties the well to vdd
+    foreach bit {0 1 2 3 4} {
+        netdev pmos $side $trim xnand_pa$bit $map
+        netdev pmos $side $trim xnand_pb$bit $map
+    }
+    lassign [dict get $trim xnand_pb4] nets model par
+    put pmos $side $model [dict get $par w] [dict get $par l] {d vdd g vdd s vdd} welltie
+    # plate bias resistors
+    foreach bit {0 1 2 3 4} {
+        netdev res $side $trim xbias_a$bit $map
+        netdev res $side $trim xbias_b$bit $map
+    }
+    draw_divider $side
+    # units: bits 0 to 2 after the core's units, bits 3 and 4 in a row
+    # of their own, dummy units at each end
+    lassign [dict get $trim xcap_p0_0] nets model par
+    set w [dict get $par w]; set l [dict get $par l]
+    dummy capc $side $model $w $l
+    foreach bit {0 1 2} { foreach pn {p n} { for {set i 0} {$i < (1 << $bit)} {incr i} {
+        netdev capc $side $trim xcap_${pn}${bit}_$i $map } } }
+    dummy capc $side $model $w $l
+    dummy capb $side $model $w $l
+    foreach bit {3 4} { foreach pn {p n} { for {set i 0} {$i < (1 << $bit)} {incr i} {
+        netdev capb $side $trim xcap_${pn}${bit}_$i $map } } }
+    dummy capb $side $model $w $l
+}
+
+# Plate-bias divider: a chain of res_high_po units from vdd to vss, kept
+# apart so that it can be redrawn alone.
+proc draw_divider {side} {
+    global trim trimmap
+    gap res $side 2.0
+    set i 0
+    while {[dict exists $trim xdivider_$i]} {
+        netdev res $side $trim xdivider_$i $trimmap($side)
+        incr i
+    }
+}
+
+# ---------------------------------------------------------------- coupling
+# On the axis: the direct paths left of it, the crossed ones right, each
+# path's nine units in a block, the p paths nearer the axis.
+proc draw_couple {} {
+    global couple
+    set map {i_p i_p i_n i_n q_p q_p q_n q_n si_p si_p si_n si_n sq_p sq_p sq_n sq_n}
+    lassign [dict get $couple xdirect_p0] nets model par
+    foreach {side a b} {I direct_p direct_n Q crossed_p crossed_n} {
+        foreach path [list $a $b] { for {set i 0} {$i < 9} {incr i} {
+            netdev capx $side $couple x${path}$i $map } }
+        dummy capx $side $model [dict get $par w] [dict get $par l]
+    }
+}
+
+foreach side {I Q} { draw_core $side; draw_bank $side }
+draw_couple
+
+# ---------------------------------------------------------------- buses
+set rowstack {nmos pmos res capc capb capx}
+set spinew 0
+# world x of a device's local point
+proc wx {side uc lx} { return [expr {($side eq "I" ? -1 : 1) * ($uc + $lx)}] }
+
+# bus demand per row and direction: net -> {xmin xmax}
+foreach d $devices {
+    lassign $d row side gen params uc hh terms nets extra
+    foreach {t net} $nets {
+        lassign [dict get $terms $t] lx ly layer dir
+        set x [wx $side $uc $lx]
+        set k "$row,$dir,$net"
+        if {[info exists span($k)]} {
+            lassign $span($k) a b
+            set span($k) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else { set span($k) [list $x $x] }
+        dict lappend netbuses $net $k
+    }
+}
+# nets with more than one bus get a spine on the axis
+set spines {}
+dict for {net ks} $netbuses {
+    if {[llength [lsort -unique $ks]] > 1} { lappend spines $net }
+}
+set spines [lsort $spines]
+set half [expr {[llength $spines] * $pitch / 2.0}]
+set i 0
+foreach net $spines { set spinex($net) [expr {-$half + ($i + 0.5) * $pitch}]; incr i }
+# move every device out by the spine column
+set off [expr {$half + 2.0}]
+set moved {}
+foreach d $devices { lset d 4 [expr {[lindex $d 4] + $off}]; lappend moved $d }
+set devices $moved
+array unset span
+foreach d $devices {
+    lassign $d row side gen params uc hh terms nets extra
+    foreach {t net} $nets {
+        lassign [dict get $terms $t] lx ly layer dir
+        set x [wx $side $uc $lx]
+        set k "$row,$dir,$net"
+        if {[info exists span($k)]} {
+            lassign $span($k) a b
+            set span($k) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else { set span($k) [list $x $x] }
+    }
+}
+foreach k [array names span] {
+    set net [lindex [split $k ,] 2]
+    if {[info exists spinex($net)]} {
+        lassign $span($k) a b
+        set span($k) [list [expr {min($a, $spinex($net))}] [expr {max($b, $spinex($net))}]]
+    }
+}
+# pack the buses of each row side into tracks
+foreach row $rowstack { foreach dir {up down} {
+    set items {}
+    foreach k [array names span "$row,$dir,*"] { lappend items [list $k {*}$span($k)] }
+    set ends {}
+    foreach it [lsort -real -index 1 $items] {
+        lassign $it k a b
+        set placed 0
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 1.5 < $a} { set track($k) $t; lset ends $t $b; set placed 1; break }
+        }
+        if {!$placed} { set track($k) [llength $ends]; lappend ends $b }
+    }
+    set ntracks($row,$dir) [llength $ends]
+}}
+# stack the rows
+set y 0
+foreach row $rowstack {
+    set hh 0
+    foreach d $devices { if {[lindex $d 0] eq $row} { set hh [expr {max($hh, [lindex $d 5])}] } }
+    set y [expr {$y + 1.0 + $ntracks($row,down) * $pitch + $hh}]
+    set rowy($row) $y
+    set rowhh($row) $hh
+    set y [expr {$y + $hh + 1.0 + $ntracks($row,up) * $pitch}]
+}
+proc busy {row dir t} {
+    global rowy rowhh pitch
+    if {$dir eq "up"} { return [expr {$rowy($row) + $rowhh($row) + 0.5 + ($t + 0.5) * $pitch}] }
+    return [expr {$rowy($row) - $rowhh($row) - 0.5 - ($t + 0.5) * $pitch}]
+}
+
+# ---------------------------------------------------------------- drawing
+cellname create bq_quad
+load bq_quad
+box values 0 0 0 0
+foreach d $devices {
+    lassign $d row side gen params uc hh terms nets extra
+    set cell [celldef $gen $params]
+    set x [wx $side $uc 0]; set y $rowy($row)
+    box values [u $x] [u $y] [u $x] [u $y]
+    if {$side eq "I"} { getcell $cell h child 0 0 parent [u $x] [u $y]
+    } else {            getcell $cell child 0 0 parent [u $x] [u $y] }
+    # stubs
+    foreach {t net} $nets {
+        lassign [dict get $terms $t] lx ly layer dir
+        set sx [wx $side $uc $lx]; set sy [expr {$y + $ly}]
+        set by [busy $row $dir $track($row,$dir,$net)]
+        if {$layer eq "m1"} {
+            rect via1 [expr {$sx - 0.13}] [expr {$sy - 0.13}] [expr {$sx + 0.13}] [expr {$sy + 0.13}]
+            rect metal2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $by
+            rect via2 [expr {$sx - 0.16}] [expr {$by - 0.16}] [expr {$sx + 0.16}] [expr {$by + 0.16}]
+        } else {
+            rect metal4 [expr {$sx - 0.2}] $sy [expr {$sx + 0.2}] $by
+            rect via3 [expr {$sx - 0.16}] [expr {$by - 0.16}] [expr {$sx + 0.16}] [expr {$by + 0.16}]
+        }
+    }
+    # a dummy nfet ties its source strip to its guard ring, in li
+    if {$extra eq "tie"} {
+        set l [dict get $params l]
+        rect locali [wx $side $uc [expr {-$l / 2.0 - 0.145}]] [expr {$y - 0.1}] \
+            [wx $side $uc [expr {-$l / 2.0 - 0.715}]] [expr {$y + 0.1}]
+    }
+    # the well tie: the outer ring side of the last pfet, to its source strip
+    if {$extra eq "welltie"} {
+        set l [dict get $params l]
+        rect locali [wx $side $uc [expr {$l / 2.0 + 0.145}]] [expr {$y - 0.1}] \
+            [wx $side $uc [expr {$l / 2.0 + 0.715}]] [expr {$y + 0.1}]
+    }
+}
+# buses and spines
+foreach k [array names span] {
+    lassign [split $k ,] row dir net
+    lassign $span($k) a b
+    set by [busy $row $dir $track($k)]
+    set h [expr {$busw / 2.0}]
+    rect metal3 [expr {$a - 0.2}] [expr {$by - $h}] [expr {$b + 0.2}] [expr {$by + $h}]
+    lappend busat($net) $by
+    if {![info exists labelat($net)]} { set labelat($net) [list $a $by] }
+}
+foreach net $spines {
+    set x $spinex($net)
+    set ys [lsort -real $busat($net)]
+    rect metal2 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+    foreach by $ys {
+        rect via2 [expr {$x - 0.16}] [expr {$by - 0.16}] [expr {$x + 0.16}] [expr {$by + 0.16}]
+    }
+}
+# port labels on their buses
+foreach net {i_p i_n q_p q_n kick trim4 trim3 trim2 trim1 trim0 en vbn vdd vss} {
+    lassign $labelat($net) x by
+    box values [u $x] [u [expr {$by - 0.1}]] [u [expr {$x + 0.2}]] [u [expr {$by + 0.1}]]
+    label $net c metal3
+}
+
+select top cell
+puts "bq_quad: [llength $devices] devices, bbox [box values] (internal units, 200/um)"
+file mkdir build/layout
+gds write build/layout/bq_quad.gds
+quit -noprompt
