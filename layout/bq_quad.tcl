@@ -16,7 +16,7 @@
 snap internal
 set U 200                  ;# internal units per um
 set pitch 1.0              ;# bus track pitch, um
-set busw 0.4               ;# bus width, um
+set busw 0.6               ;# bus width, um
 
 proc u {um} { global U; return [expr {int(round($um * $U))}] }
 
@@ -72,7 +72,7 @@ proc devdef {model w l} {
                 [list a [list 0 $hy m1 up] b [list 0 -$hy m1 down]]]
         }
         *cap_mim_m3_1 {
-            return [list $model [list w $w l $l] 2.6 1.6 \
+            return [list $model [list w $w l $l] 2.95 2.1 \
                 [list t [list -0.73 0 m4 down] b [list 2.045 0 m4 down]]]
         }
     }
@@ -372,14 +372,29 @@ foreach d $devices {
         lassign [dict get $terms $t] lx ly layer dir
         set sx [wx $side $uc $lx]; set sy [expr {$y + $ly}]
         set by [busy $row $dir $track($row,$dir,$net)]
+        # stubs run past both of their vias, for the enclosures
+        set e [expr {$by > $sy ? 0.16 : -0.16}]
+        set e2 [expr {$by > $sy ? 0.21 : -0.21}]
         if {$layer eq "m1"} {
+            if {$t eq "g"} {
+                # both gate contacts get a metal1 pad, for area and enclosure
+                rect metal1 [expr {$sx - 0.25}] [expr {$sy - 0.13}] [expr {$sx + 0.25}] [expr {$sy + 0.13}]
+                rect metal1 [expr {$sx - 0.25}] [expr {$y - $ly - 0.13}] [expr {$sx + 0.25}] [expr {$y - $ly + 0.13}]
+            } else {         rect metal1 [expr {$sx - 0.13}] [expr {$sy - 0.16}] [expr {$sx + 0.13}] [expr {$sy + 0.16}] }
+            rect metal2 [expr {$sx - 0.13}] [expr {$sy - $e}] [expr {$sx + 0.13}] [expr {$by + $e}]
+            rect metal2 [expr {$sx - 0.16}] [expr {$by - 0.21}] [expr {$sx + 0.16}] [expr {$by + 0.21}]
             rect via1 [expr {$sx - 0.13}] [expr {$sy - 0.13}] [expr {$sx + 0.13}] [expr {$sy + 0.13}]
-            rect metal2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $by
             rect via2 [expr {$sx - 0.16}] [expr {$by - 0.16}] [expr {$sx + 0.16}] [expr {$by + 0.16}]
         } else {
-            rect metal4 [expr {$sx - 0.2}] $sy [expr {$sx + 0.2}] $by
+            rect metal4 [expr {$sx - 0.2}] $sy [expr {$sx + 0.2}] [expr {$by + 2 * $e}]
             rect via3 [expr {$sx - 0.16}] [expr {$by - 0.16}] [expr {$sx + 0.16}] [expr {$by + 0.16}]
         }
+    }
+    # source and drain on one bus: bridge their via pads
+    if {[dict exists $nets d] && [dict get $nets d] eq [dict get $nets s]} {
+        set by [busy $row down $track($row,down,[dict get $nets d])]
+        set sdx [expr {[dict get $params l] / 2.0 + 0.145}]
+        rect metal2 [wx $side $uc -$sdx] [expr {$by - 0.21}] [wx $side $uc $sdx] [expr {$by + 0.21}]
     }
     # a dummy nfet ties its source strip to its guard ring, in li
     if {$extra eq "tie"} {
@@ -400,14 +415,15 @@ foreach k [array names span] {
     lassign $span($k) a b
     set by [busy $row $dir $track($k)]
     set h [expr {$busw / 2.0}]
-    rect metal3 [expr {$a - 0.2}] [expr {$by - $h}] [expr {$b + 0.2}] [expr {$by + $h}]
+    if {$b - $a < 0.6} { set a [expr {($a + $b) / 2.0 - 0.3}]; set b [expr {$a + 0.6}] }
+    rect metal3 [expr {$a - 0.3}] [expr {$by - $h}] [expr {$b + 0.3}] [expr {$by + $h}]
     lappend busat($net) $by
     if {![info exists labelat($net)]} { set labelat($net) [list $a $by] }
 }
 foreach net $spines {
     set x $spinex($net)
     set ys [lsort -real $busat($net)]
-    rect metal2 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+    rect metal2 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.3}]
     foreach by $ys {
         rect via2 [expr {$x - 0.16}] [expr {$by - 0.16}] [expr {$x + 0.16}] [expr {$by + 0.16}]
     }
@@ -419,6 +435,7 @@ foreach net {i_p i_n q_p q_n kick trim4 trim3 trim2 trim1 trim0 en vbn vdd vss} 
     label $net c metal3
 }
 
+foreach row $rowstack { puts "row $row y $rowy($row) hh $rowhh($row)" }
 select top cell
 puts "bq_quad: [llength $devices] devices, bbox [box values] (internal units, 200/um)"
 file mkdir build/layout
