@@ -113,6 +113,7 @@ proc put {row side model w l nets {extra {}}} {
     set uc [expr {$cursor($row,$side) + $gap + $hw}]
     set cursor($row,$side) [expr {$uc + $hw}]
     set lastkey($row,$side) $key
+    if {$extra eq "bup"} { dict set terms b [lreplace [dict get $terms b] 3 3 up] }
     lappend devices [list $row $side $gen $params $uc $hh $terms $nets $extra]
 }
 proc gap {row side um} { global cursor; set cursor($row,$side) [expr {$cursor($row,$side) + $um}] }
@@ -128,7 +129,8 @@ proc netdev {row side devs name map {extra {}}} {
         *fet* { set t [list d [lindex $m 0] g [lindex $m 1] s [lindex $m 2]]
                 for {set f 0} {$f < $nf} {incr f} { put $row $side $model [expr {double($w) / $nf}] $l $t $extra } }
         *res* { put $row $side $model $w $l [list a [lindex $m 0] b [lindex $m 1]] $extra }
-        *cap* { put $row $side $model $w $l [list t [lindex $m 0] b [lindex $m 1]] $extra }
+        *cap* { if {$w != 2.75 || $l != 2.75} { error "$name is not the 2.75 um unit" }
+                put $row $side $model $w $l [list t [lindex $m 0] b [lindex $m 1]] $extra }
     }
 }
 proc dummy {row side model w l} {
@@ -198,9 +200,12 @@ proc draw_core {side} {
     lassign [dict get $core xtime_0] nets model par
     dummy capc $side $model [dict get $par w] [dict get $par l]
     for {set i 0} {$i < 14} {incr i} { netdev capc $side $core xtime_$i $map }
-    netdev capc $side $core xkick_p $map
-    netdev capc $side $core xkick_n $map
     dummy capc $side $model [dict get $par w] [dict get $par l]
+    # kick units in a row of their own, kick_n nearer the axis: every kick
+    # unit's bottom plate rises by the same stub onto the same track, where
+    # core I's kick_p meets the kick bus and the other three the vss bus.
+    netdev capk $side $core xkick_n $map bup
+    netdev capk $side $core xkick_p $map bup
 }
 
 # ---------------------------------------------------------------- bank
@@ -228,29 +233,27 @@ proc draw_bank {side} {
         netdev res $side $trim xbias_b$bit $map
     }
     draw_divider $side
-    # units: bits 0 to 2 after the core's units, bits 3 and 4 in a row
-    # of their own, dummy units at each end
+    # units: bits 0 to 2 in one row, bit 3 in one, bit 4 in two, each row
+    # with dummy units at its ends
     lassign [dict get $trim xcap_p0_0] nets model par
     set w [dict get $par w]; set l [dict get $par l]
-    dummy capc $side $model $w $l
-    foreach bit {0 1 2} { foreach pn {p n} { for {set i 0} {$i < (1 << $bit)} {incr i} {
-        netdev capc $side $trim xcap_${pn}${bit}_$i $map } } }
-    dummy capc $side $model $w $l
-    dummy capb $side $model $w $l
-    foreach bit {3 4} { foreach pn {p n} { for {set i 0} {$i < (1 << $bit)} {incr i} {
-        netdev capb $side $trim xcap_${pn}${bit}_$i $map } } }
-    dummy capb $side $model $w $l
+    foreach {row bits pns} {capt0 {0 1 2} {p n} capt3 3 {p n} capt4p 4 p capt4n 4 n} {
+        dummy $row $side $model $w $l
+        foreach bit $bits { foreach pn $pns { for {set i 0} {$i < (1 << $bit)} {incr i} {
+            netdev $row $side $trim xcap_${pn}${bit}_$i $map } } }
+        dummy $row $side $model $w $l
+    }
 }
 
-# Plate-bias divider: a chain of res_high_po units from vdd to vss, kept
-# apart so that it can be redrawn alone.
+# Plate-bias divider: its units, in the netlist's order, at the end of the
+# resistor row, kept apart so that it can be redrawn alone. A transistor
+# named xdivider* (a switch in its vss leg) goes to the end of the nfet row.
 proc draw_divider {side} {
     global trim trimmap
     gap res $side 2.0
-    set i 0
-    while {[dict exists $trim xdivider_$i]} {
-        netdev res $side $trim xdivider_$i $trimmap($side)
-        incr i
+    foreach name [lsort -dictionary [dict keys $trim xdivider*]] {
+        set model [lindex [dict get $trim $name] 1]
+        netdev [expr {[string match *fet* $model] ? "nmos" : "res"}] $side $trim $name $trimmap($side)
     }
 }
 
@@ -272,7 +275,7 @@ foreach side {I Q} { draw_core $side; draw_bank $side }
 draw_couple
 
 # ---------------------------------------------------------------- buses
-set rowstack {nmos pmos res capc capb capx}
+set rowstack {nmos pmos res capk capc capt0 capt3 capt4p capt4n capx}
 set spinew 0
 # world x of a device's local point
 proc wx {side uc lx} { return [expr {($side eq "I" ? -1 : 1) * ($uc + $lx)}] }
@@ -291,15 +294,38 @@ foreach d $devices {
         dict lappend netbuses $net $k
     }
 }
+proc mirrornet {net} {
+    set m [string map {i_p q_p i_n q_n si_p sq_p si_n sq_n q_p i_p q_n i_n sq_p si_p sq_n si_n} $net]
+    if {[regexp {^([IQ])\.(.*)$} $net -> sd rest]} { set m "[expr {$sd eq "I" ? "Q" : "I"}].$rest" }
+    return $m
+}
 # nets with more than one bus get a spine on the axis
 set spines {}
 dict for {net ks} $netbuses {
     if {[llength [lsort -unique $ks]] > 1} { lappend spines $net }
 }
+# spines of nets common to both sides in the middle, each net of core I's
+# side and its mirror net at equal distances left and right
 set spines [lsort $spines]
-set half [expr {[llength $spines] * $pitch / 2.0}]
+set shared {}; set pairs {}; set others {}
+foreach net $spines {
+    set m [mirrornet $net]
+    if {$m eq $net} { lappend shared $net
+    } elseif {[lsearch $spines $m] >= 0} {
+        if {[regexp {^(I\.|i_|si_)} $net]} { lappend pairs $net }
+    } else { lappend others $net }
+}
+set ns [llength $shared]
 set i 0
-foreach net $spines { set spinex($net) [expr {-$half + ($i + 0.5) * $pitch}]; incr i }
+foreach net $shared { set spinex($net) [expr {(-$ns / 2.0 + $i + 0.5) * $pitch}]; incr i }
+set i 0
+foreach net [concat $pairs $others] {
+    set x [expr {($ns / 2.0 + $i + 0.5) * $pitch}]
+    set spinex($net) -$x
+    if {$i < [llength $pairs]} { set spinex([mirrornet $net]) $x }
+    incr i
+}
+set half [expr {($ns / 2.0 + $i) * $pitch}]
 # move every device out by the spine column
 set off [expr {$half + 2.0}]
 set moved {}
@@ -325,20 +351,39 @@ foreach k [array names span] {
         set span($k) [list [expr {min($a, $spinex($net))}] [expr {max($b, $spinex($net))}]]
     }
 }
-# pack the buses of each row side into tracks
+# pack the buses of each row side into tracks; a bus of core I's side and
+# its mirror bus of core Q's side take the same track, so that the routes
+# are mirror images too
+proc fits {occ a b} {
+    foreach iv $occ { lassign $iv c d; if {$a < $d + 1.5 && $c < $b + 1.5} { return 0 } }
+    return 1
+}
 foreach row $rowstack { foreach dir {up down} {
     set items {}
     foreach k [array names span "$row,$dir,*"] { lappend items [list $k {*}$span($k)] }
-    set ends {}
+    set occ {}
     foreach it [lsort -real -index 1 $items] {
         lassign $it k a b
-        set placed 0
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 1.5 < $a} { set track($k) $t; lset ends $t $b; set placed 1; break }
+        if {[info exists track($k)]} continue
+        set group [list [list $k $a $b]]
+        set mk "$row,$dir,[mirrornet [lindex [split $k ,] 2]]"
+        if {$mk ne $k && [info exists span($mk)] && ![info exists track($mk)]
+            && [fits [list [list $a $b]] {*}$span($mk)]} {
+            lappend group [list $mk {*}$span($mk)]
         }
-        if {!$placed} { set track($k) [llength $ends]; lappend ends $b }
+        for {set t 0} {1} {incr t} {
+            if {$t >= [llength $occ]} { lappend occ {} }
+            set ok 1
+            foreach g $group { lassign $g gk ga gb; if {![fits [lindex $occ $t] $ga $gb]} { set ok 0 } }
+            if {$ok} break
+        }
+        foreach g $group {
+            lassign $g gk ga gb
+            set track($gk) $t
+            lset occ $t [concat [lindex $occ $t] [list [list $ga $gb]]]
+        }
     }
-    set ntracks($row,$dir) [llength $ends]
+    set ntracks($row,$dir) [llength $occ]
 }}
 # stack the rows
 set y 0
@@ -435,7 +480,16 @@ foreach net {i_p i_n q_p q_n kick trim4 trim3 trim2 trim1 trim0 en vbn vdd vss} 
     label $net c metal3
 }
 
-foreach row $rowstack { puts "row $row y $rowy($row) hh $rowhh($row)" }
+foreach row $rowstack { puts "row $row y [format %.2f $rowy($row)] tracks down $ntracks($row,down) up $ntracks($row,up)" }
+foreach k [lsort [array names track capk,up,*]] { puts "track $k $track($k) span $span($k)" }
+set same 0; set differ {}
+foreach k [array names track] {
+    lassign [split $k ,] row dir net
+    set mk "$row,$dir,[mirrornet $net]"
+    if {$mk eq $k || ![info exists track($mk)]} continue
+    if {$track($mk) == $track($k)} { incr same } else { lappend differ $k }
+}
+puts "mirror buses on equal tracks: $same, on others: [llength $differ] $differ"
 select top cell
 puts "bq_quad: [llength $devices] devices, bbox [box values] (internal units, 200/um)"
 file mkdir build/layout
