@@ -12,9 +12,12 @@ set diffusion  0.29
 # Switch width per unit pair, LSB first, one finger per unit pair
 set switch_width_um {0.75 1.9 2.2 2.1 1.9}
 
-# Divider units, res_high_po 0.35 um wide
-set divider_unit_um 14.0
+# Divider units, res_high_po, and its en switch in the vss leg
+set divider_unit_w  1.41
+set divider_unit_um 4.6
 set divider_units   {5 5 2}
+set divider_switch_um 20
+set divider_switch_nf 4
 
 # Plate bias, res_xhigh_po 0.35 um wide, LSB length
 set plate_bias_model sky130_fd_pr__res_xhigh_po
@@ -56,17 +59,27 @@ puts "* Off plates sit at 7/12 vdd and on plates at 2/12 vdd. The timing nodes"
 puts "* step by about 0.7 V at the enable and disable edges, and these levels keep"
 puts "* every switch terminal within the supply through both steps. Equal units"
 puts "* keep the ratio whatever the heads of the resistors do."
+puts "* The divider's vss leg opens while en is low, so it draws nothing and both"
+puts "* rails, and with them every plate, rest at vdd before and through the"
+puts "* enable edge, which steps the timing nodes down. Units of"
+puts "* [format %g $divider_unit_w] x [format %g $divider_unit_um] um, about 1.34 kohm at tt, draw 112 uA per bank"
+puts "* at 1.8 V and give rails of about 3.9 kohm (bias_hi) and 2.2 kohm (bias_lo),"
+puts "* ten times stiffer than 0.35 x 14 um units, so they settle within a few ns"
+puts "* into the plates after a code change. The [format %g $divider_switch_um] um switch adds about"
+puts "* 40 ohm in the vss leg, which lifts bias_lo by 1.2 % of its level (3 mV) and"
+puts "* bias_hi by 0.2 % (tt, 1.8 V)."
 set node vdd
 set count 0
-foreach units $divider_units rail {bias_hi bias_lo vss} {
+foreach units $divider_units rail {bias_hi bias_lo divider_foot} {
     for {set unit 1} {$unit <= $units} {incr unit} {
         set next [expr {$unit == $units ? $rail : "divider_$count"}]
-        puts "xdivider_$count $node $next vss sky130_fd_pr__res_high_po w=0.35 l=$divider_unit_um"
+        puts "xdivider_$count $node $next vss sky130_fd_pr__res_high_po w=$divider_unit_w l=$divider_unit_um"
         set node $next
         incr count
     }
 }
-
+puts "xdivider_switch divider_foot en vss vss sky130_fd_pr__nfet_01v8 w=$divider_switch_um l=0.15 nf=$divider_switch_nf"
+puts "+ [junction $divider_switch_um $divider_switch_nf]"
 puts ""
 puts "* ---------------------------------------------------------------- bits"
 puts "* Each plate is biased from the NAND of its bit and en through res_xhigh_po"
@@ -75,8 +88,9 @@ puts "* times the reactance of the bit's units at 500 MHz at every corner. The"
 puts "* plates settle with a 5 ns time constant. res_high_po of that value put"
 puts "* 3.2 fF of poly on each LSB plate and left the LSB 20 % light, where the"
 puts "* 2 kohm/sq poly puts 0.65 fF."
-puts "* Plates go to the off level while en is low, so an on switch starts at the"
-puts "* off level and the enable step lands it near its on level."
+puts "* Plates go to vdd while en is low (both rails rest there), above the off"
+puts "* level, so the enable step of the timing nodes lands an on switch near its"
+puts "* on level and every plate stays above vss through it."
 puts "* The switch width per unit pair is graded by bit ([join $switch_width_um {, }] um)."
 puts "* The switch lightens each unit it carries, and the plate wire and bias"
 puts "* resistor lighten the LSB most. The widths leave each bit about 2 % lighter"

@@ -11,6 +11,10 @@ set num_threads=1
 * switch is whichever plate is lower at that instant. A missing vector
 * leaves its switch uncounted, and the figures are printed only when all
 * ten switches were read at both codes.
+* Each run starts disabled (operating point with en low) and runs 200 ns
+* past the disable edge at 200 ns. With the divider gated by en the plates
+* rest at vdd, which they reach within 50 ns of that edge (tt, 1.9 V:
+* lowest plate 1.8997 V at 250 ns, 1.9000 V from 300 ns).
 let on_vgs_max = -10
 let off_margin = 10
 let plate_max  = -10
@@ -20,7 +24,7 @@ let measured   = 0
 foreach run_code 31 0
     alterparam code = $run_code
     reset
-    tran 5p 300n 0 10p
+    tran 5p 400n 0 10p
 
     foreach core i q
         foreach bit 4 3 2 1 0
