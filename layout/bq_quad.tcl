@@ -68,7 +68,8 @@ proc devdef {model w l} {
         }
         *res_high_po - *res_xhigh_po {
             set hy [expr {$l / 2.0 + 1.0}]
-            return [list ${model}_0p35 [list w $w l $l] 0.74 [expr {$l / 2.0 + 2.7}] \
+            set width [string map {. p} [format %.2f $w]]
+            return [list ${model}_$width [list w $w l $l] [expr {$w / 2.0 + 0.565}] [expr {$l / 2.0 + 2.7}] \
                 [list a [list 0 $hy m1 up] b [list 0 -$hy m1 down]]]
         }
         *cap_mim_m3_1 {
