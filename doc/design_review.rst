@@ -136,3 +136,80 @@ outcome of each.
      - Fixed. ``bench/lo_bench.sp`` and ``bench/lo_code.sp`` take their
        levels from vdd, and ``supply`` steps them with the supply, so
        ``supply.shift_pct`` holds the switch resistance at each supply.
+
+3. Cases from the review of the first circuit
+---------------------------------------------
+
+The first circuit was read as netlists and benches, its CI run was repeated,
+and a few cases were simulated on the schematic. The table gives each
+failing case and where it stands in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 12
+     - The enable edge starts the cores by itself about 3.6 ns after the
+       edge at tt, and the kick at 30 ns came after lock, so both kick
+       signs gave the same start and the same lock time.
+     - high
+     - Every deck that kicks does so 1 ns after the enable edge, while the
+       tails turn on. The function bench prints the sign of core I's first
+       swing for each kick.
+     - Fixed. Own row ``kick_sets_start`` (both first swings follow their
+       kick) at every corner, and tcltest cases ``swing-1`` to ``swing-7``
+       in ``tests/bq_post.test``. Met at tt, ss and ff on the schematic in
+       the sign-off run of ``runs/signoff``.
+   * - 13
+     - The trim window does not hold across the range of the
+       specification. Code 0 at ss, 85 C with high passives and code 31 at
+       ff, -40 C, 1.9 V with low passives both miss 500 MHz, and the trim
+       range moves from 1.80 to 1.95 with the transistor corner against
+       the passives.
+     - high
+     - A lower temperature coefficient of the core frequency, budgeted
+       against the trim range before the retune.
+     - Open. The budget and three recorded attempts are in
+       ``runs/retune``, and the crossings in ``runs/crossings``. The rows
+       and crossings that stay missed are listed in ``signoff/pending``.
+   * - 14
+     - The plate-bias rails had 38 and 22 kohm of source resistance and no
+       decoupling, so they settled over 17 to 24 ns after a code change
+       while the code-stepped run measures from 10 ns.
+     - medium
+     - The gated divider is ten times stiffer (3.9 and 2.2 kohm).
+     - Partly fixed. At ss, codes 0, 1, 2, 15 and 31 of ``trim_steps``
+       agree with static-code runs within 0.014 %, and code 16 reads
+       0.30 % low because the plates of every bit settle through their own
+       bias resistors after the 15 to 16 carry (``runs/rails``).
+   * - 15
+     - CI's 20 seeds pass the 2 deg stretch row by luck. Other seeds give a
+       sigma of 0.75 deg and two samples over 2 deg.
+     - medium
+     - The trimmed bench prints the signed phase, and an own row holds its
+       sigma over the mismatch run at 1.2 deg.
+     - Own row ``quad_phase_sigma``, with a pytest case on the signed
+       phase of the trim search (``tests/test_trim_search.py``).
+   * - 16
+     - With en low the two banks' dividers drew about 23 uA and the clamp
+       sank the whole of iref.
+     - medium
+     - The dividers open in their vss leg while en is low, so the plates
+       rest at vdd. The reference must be off while en is low.
+     - Fixed. Own row ``disabled_current`` from a transient with the vdd
+       pin on its own source, 4.2 nA at most (ff), and the same deck with
+       the IP removed reads 1.8 pA (``runs/disabled``).
+   * - 17
+     - A divider gated in its vdd leg rests the plates at 0 V, and the
+       enable edge drives them about 0.75 V below ground.
+     - high
+     - The vss leg is gated, never the vdd leg.
+     - ``trim_stress`` rows at 1.7 and 1.9 V. The lowest plate is 0.241 V
+       at ss and 1.7 V. The plates rest at vdd and the enable edge lifts
+       them by about 9 mV for under a nanosecond, so ``trim_plate_high``
+       reads 1.9095 V against 1.9 V and stands in ``signoff/pending``.

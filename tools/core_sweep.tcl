@@ -30,7 +30,7 @@ proc core::extra_netlist {units side} {
 }
 
 # Each drain carries one coupling path of bq_couple to ground, so the drain
-# load follows the lead's cell count and size.
+# load follows bq_couple's cell count and size.
 proc core::coupling_netlist {source} {
     set text [sweep::read_file [file join $source bq_couple.spice]]
     set lines [regexp -all -inline -line {^xdirect_p\d+\s+\S+\s+\S+\s+(.*)$} $text]

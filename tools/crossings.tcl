@@ -30,8 +30,8 @@ proc crossings::start {corner bench} {
     variable active
     set folder [file join $work ${corner}__$bench]
     file delete -force $folder
-    file mkdir $folder
-    set log [open [file join $folder sim.log] w]
+    file mkdir $work
+    set log [open $folder.log w]
     set command [list signoff sim $config $bench --corner $corner --out $folder]
     cd $root
     set channel [open |[concat $command [list 2>@1]] r]
@@ -77,7 +77,7 @@ proc crossings::summary {runs} {
     variable failed
     set text ""
     foreach {corner bench} $runs {
-        set path [file join $work ${corner}__$bench sim.log]
+        set path [file join $work ${corner}__$bench.log]
         set channel [open $path r]
         set lines [split [read $channel] \n]
         close $channel
@@ -90,7 +90,7 @@ proc crossings::summary {runs} {
             }
         }
         if {$kept == 0 || "$corner $bench" in $failed} {
-            append text "  no figures, the run failed (see its sim.log)\n"
+            append text "  no figures, the run failed (see its log)\n"
         }
     }
     return $text
