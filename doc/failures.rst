@@ -116,3 +116,56 @@ unless the entry names one.
        ``bench/blocks/buf_load.sp`` a 1.39 kohm drive. ``runs/bias_buffer``
        holds the new figures, with settling at most 3.46 ns and the buffer
        amplitude at least 309.3 mV (schematic).
+   * - 13
+     - Both kick signs gave the same start-up and the same lock time
+       (6.46 ns at tt).
+     - The enable step alone starts the cores about 3.6 ns after the edge,
+       and the kick came at 30 ns, after lock.
+     - Every deck kicks 1 ns after the enable edge. ``bench/bq_post.tcl``
+       prints the sign of core I's first swing for each kick and the own
+       row ``kick_sets_start`` needs both to follow their kick.
+   * - 14
+     - The first version of the first-swing measure read a positive first
+       swing for the negative kick at tt.
+     - It took the first excursion past half of the final swing. The
+       oscillation grows over three half-cycles from the kick, so that
+       threshold picked a later half-cycle of either sign. The kick's own
+       feedthrough to the drains is under 1 mV and of the opposite sign.
+     - The threshold is 5 % of the final swing, far above the feedthrough
+       and below the first grown excursion (about 45 mV at tt).
+   * - 15
+     - With en low the two banks' dividers drew about 23 uA.
+     - The divider ran from vdd to vss whatever en did.
+     - The divider opens in its vss leg through an nfet_01v8 on en and is
+       ten times stiffer. ``disabled_current`` reads 4.2 nA at most
+       (``runs/disabled``).
+   * - 16
+     - ``trim_plate_high`` reads 1.9078 to 1.9096 V at 1.9 V against its
+       1.9 V bound after the divider was gated.
+     - With en low the plates rest at vdd, and the enable edge couples
+       through the divider switch and the bank's NAND gates into the rails
+       and plates, which rise about 9 mV for under a nanosecond.
+     - Not fixed. A resistor in the switch gate, decoupling on the rails
+       and both together made it worse (``runs/rails``). The row stands in
+       ``signoff/pending``.
+   * - 17
+     - At ss, code 16 of the code-stepped run reads 0.30 % below a
+       static run at code 16.
+     - After the 15 to 16 carry every bit's plates settle through their own
+       res_xhigh_po bias resistors, which the stiffer rails do not speed up.
+     - Not fixed. Codes 0, 1, 2, 15 and 31 agree within 0.014 %
+       (``runs/rails``).
+   * - 18
+     - The first drawn bq_quad ran at 299.7 MHz at code 13 and tt in the
+       ``quad`` bench, where the schematic runs at 489 MHz.
+     - Every terminal dropped onto cell-wide metal3 buses at 1 um pitch,
+       which put 278 to 302 fF of wire on each timing node and 154 to
+       167 fF on each drain.
+     - The units of each net group were placed side by side with short
+       straps (``layout/bq_quad.tcl``).
+   * - 19
+     - LVS failed on the gated divider, with res_high_po of W = 1.41 um
+       in the schematic and 0.35 um in the layout.
+     - The layout script took the 0.35 um generator for every high-ohmic
+       resistor.
+     - ``layout/bq_quad.tcl`` picks the generator from the netlist width.

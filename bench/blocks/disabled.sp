@@ -38,15 +38,7 @@ xdut vdd_ip 0 iref en trim4 trim3 trim2 trim1 trim0 kick
 .include ../lo_code.sp
 
 * ---------------------------------------------------------------- mixer input loads
-* Two 10/0.15 gates and 20 fF of wire on every output, as in lo_bench.sp.
-.subckt mixer_load out_p out_n
-xgate_p1 0 out_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xgate_p2 0 out_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xgate_n1 0 out_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xgate_n2 0 out_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-cwire_p out_p 0 20f
-cwire_n out_n 0 20f
-.ends mixer_load
+.include ../mixer_load.sp
 
 xload0   lo0_p   lo0_n   mixer_load
 xload90  lo90_p  lo90_n  mixer_load
