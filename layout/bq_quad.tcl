@@ -258,13 +258,15 @@ proc draw_divider {side} {
 }
 
 # ---------------------------------------------------------------- coupling
-# On the axis: the direct paths left of it, the crossed ones right, each
-# path's nine units in a block, the p paths nearer the axis.
+# On the axis: the crossed paths left of it, the direct ones right, each
+# path's nine units in a block, the p paths nearer the axis. Each timing
+# node then meets its coupling units on its own side, and the drains, whose
+# load matters less, cross the axis.
 proc draw_couple {} {
     global couple
     set map {i_p i_p i_n i_n q_p q_p q_n q_n si_p si_p si_n si_n sq_p sq_p sq_n sq_n}
     lassign [dict get $couple xdirect_p0] nets model par
-    foreach {side a b} {I direct_p direct_n Q crossed_p crossed_n} {
+    foreach {side a b} {I crossed_p crossed_n Q direct_p direct_n} {
         foreach path [list $a $b] { for {set i 0} {$i < 9} {incr i} {
             netdev capx $side $couple x${path}$i $map } }
         dummy capx $side $model [dict get $par w] [dict get $par l]
@@ -275,7 +277,7 @@ foreach side {I Q} { draw_core $side; draw_bank $side }
 draw_couple
 
 # ---------------------------------------------------------------- buses
-set rowstack {nmos pmos res capk capc capt0 capt3 capt4p capt4n capx}
+set rowstack {pmos res nmos capx capk capc capt0 capt3 capt4p capt4n}
 set spinew 0
 # world x of a device's local point
 proc wx {side uc lx} { return [expr {($side eq "I" ? -1 : 1) * ($uc + $lx)}] }
@@ -298,6 +300,13 @@ proc mirrornet {net} {
     set m [string map {i_p q_p i_n q_n si_p sq_p si_n sq_n q_p i_p q_n i_n sq_p si_p sq_n si_n} $net]
     if {[regexp {^([IQ])\.(.*)$} $net -> sd rest]} { set m "[expr {$sd eq "I" ? "Q" : "I"}].$rest" }
     return $m
+}
+# The coupling row is not a mirror image but a quarter turn: core I goes to
+# core Q and core Q to core I inverted, so the crossed unit q_p to si_n
+# matches the direct unit i_p to sq_p.
+proc pairnet {row net} {
+    if {$row ne "capx"} { return [mirrornet $net] }
+    return [string map {i_p q_p i_n q_n si_p sq_p si_n sq_n q_p i_n q_n i_p sq_p si_n sq_n si_p} $net]
 }
 # nets with more than one bus get a spine on the axis
 set spines {}
@@ -366,7 +375,7 @@ foreach row $rowstack { foreach dir {up down} {
         lassign $it k a b
         if {[info exists track($k)]} continue
         set group [list [list $k $a $b]]
-        set mk "$row,$dir,[mirrornet [lindex [split $k ,] 2]]"
+        set mk "$row,$dir,[pairnet $row [lindex [split $k ,] 2]]"
         if {$mk ne $k && [info exists span($mk)] && ![info exists track($mk)]
             && [fits [list [list $a $b]] {*}$span($mk)]} {
             lappend group [list $mk {*}$span($mk)]
@@ -485,7 +494,7 @@ foreach k [lsort [array names track capk,up,*]] { puts "track $k $track($k) span
 set same 0; set differ {}
 foreach k [array names track] {
     lassign [split $k ,] row dir net
-    set mk "$row,$dir,[mirrornet $net]"
+    set mk "$row,$dir,[pairnet $row $net]"
     if {$mk eq $k || ![info exists track($mk)]} continue
     if {$track($mk) == $track($k)} { incr same } else { lappend differ $k }
 }
