@@ -308,6 +308,7 @@ proc pairnet {row net} {
     if {$row ne "capx"} { return [mirrornet $net] }
     return [string map {i_p q_p i_n q_n si_p sq_p si_n sq_n q_p i_n q_n i_p sq_p si_n sq_n si_p} $net]
 }
+proc quiet {net} { return [regexp {^s?[iq]_[pn]$} $net] }
 # nets with more than one bus get a spine on the axis
 set spines {}
 dict for {net ks} $netbuses {
@@ -327,14 +328,18 @@ foreach net $spines {
 set ns [llength $shared]
 set i 0
 foreach net $shared { set spinex($net) [expr {(-$ns / 2.0 + $i + 0.5) * $pitch}]; incr i }
+# drains and timing nodes take three pitches, so that no other spine runs
+# beside them closer than two
+set x [expr {$ns / 2.0 * $pitch}]
 set i 0
 foreach net [concat $pairs $others] {
-    set x [expr {($ns / 2.0 + $i + 0.5) * $pitch}]
-    set spinex($net) -$x
-    if {$i < [llength $pairs]} { set spinex([mirrornet $net]) $x }
+    set slot [expr {[quiet $net] ? 3 * $pitch : $pitch}]
+    set spinex($net) [expr {-($x + $slot / 2.0)}]
+    if {$i < [llength $pairs]} { set spinex([mirrornet $net]) [expr {$x + $slot / 2.0}] }
+    set x [expr {$x + $slot}]
     incr i
 }
-set half [expr {($ns / 2.0 + $i) * $pitch}]
+set half $x
 # move every device out by the spine column
 set off [expr {$half + 2.0}]
 set moved {}
@@ -369,9 +374,12 @@ proc fits {occ a b} {
 }
 foreach row $rowstack { foreach dir {up down} {
     set items {}
-    foreach k [array names span "$row,$dir,*"] { lappend items [list $k {*}$span($k)] }
+    foreach k [array names span "$row,$dir,*"] {
+        lappend items [list $k {*}$span($k) [expr {![quiet [lindex [split $k ,] 2]]}]] }
+    # drains and timing nodes take the tracks nearest the row, so that their
+    # stubs are short and no other stub runs beside them
     set occ {}
-    foreach it [lsort -real -index 1 $items] {
+    foreach it [lsort -integer -index 3 [lsort -real -index 1 $items]] {
         lassign $it k a b
         if {[info exists track($k)]} continue
         set group [list [list $k $a $b]]
@@ -380,16 +388,22 @@ foreach row $rowstack { foreach dir {up down} {
             && [fits [list [list $a $b]] {*}$span($mk)]} {
             lappend group [list $mk {*}$span($mk)]
         }
-        for {set t 0} {1} {incr t} {
-            if {$t >= [llength $occ]} { lappend occ {} }
+        # a drain or timing-node bus keeps the tracks on either side of it
+        # clear over its length
+        set wide [quiet [lindex [split $k ,] 2]]
+        for {set t $wide} {1} {incr t} {
+            while {[llength $occ] <= $t + $wide} { lappend occ {} }
             set ok 1
-            foreach g $group { lassign $g gk ga gb; if {![fits [lindex $occ $t] $ga $gb]} { set ok 0 } }
+            foreach g $group { lassign $g gk ga gb
+                for {set n [expr {$t - $wide}]} {$n <= $t + $wide} {incr n} {
+                    if {![fits [lindex $occ $n] $ga $gb]} { set ok 0 } } }
             if {$ok} break
         }
         foreach g $group {
             lassign $g gk ga gb
             set track($gk) $t
-            lset occ $t [concat [lindex $occ $t] [list [list $ga $gb]]]
+            for {set n [expr {$t - $wide}]} {$n <= $t + $wide} {incr n} {
+                lset occ $n [concat [lindex $occ $n] [list [list $ga $gb]]] }
         }
     }
     set ntracks($row,$dir) [llength $occ]
