@@ -15,8 +15,8 @@
 
 snap internal
 set U 200                  ;# internal units per um
-set pitch 1.0              ;# bus track pitch, um
-set busw 0.6               ;# bus width, um
+set pitch 0.8              ;# bus track pitch, um
+set busw 0.4               ;# bus width, um
 
 proc u {um} { global U; return [expr {int(round($um * $U))}] }
 
@@ -114,6 +114,7 @@ proc put {row side model w l nets {extra {}}} {
     set cursor($row,$side) [expr {$uc + $hw}]
     set lastkey($row,$side) $key
     if {$extra eq "bup"} { dict set terms b [lreplace [dict get $terms b] 3 3 up] }
+    if {$extra eq "tup"} { dict set terms t [lreplace [dict get $terms t] 3 3 up] }
     lappend devices [list $row $side $gen $params $uc $hh $terms $nets $extra]
 }
 proc gap {row side um} { global cursor; set cursor($row,$side) [expr {$cursor($row,$side) + $um}] }
@@ -259,16 +260,17 @@ proc draw_divider {side} {
 
 # ---------------------------------------------------------------- coupling
 # On the axis: the crossed paths left of it, the direct ones right, each
-# path's nine units in a block, the p paths nearer the axis. Each timing
-# node then meets its coupling units on its own side, and the drains, whose
-# load matters less, cross the axis.
+# side's two paths interleaved p n n p, so that both timing nodes and both
+# drains see the same spans. Each timing node meets its coupling units on
+# its own side, below the row, and the drains cross the axis above it.
 proc draw_couple {} {
     global couple
     set map {i_p i_p i_n i_n q_p q_p q_n q_n si_p si_p si_n si_n sq_p sq_p sq_n sq_n}
     lassign [dict get $couple xdirect_p0] nets model par
-    foreach {side a b} {I crossed_p crossed_n Q direct_p direct_n} {
-        foreach path [list $a $b] { for {set i 0} {$i < 9} {incr i} {
-            netdev capx $side $couple x${path}$i $map } }
+    foreach {side a b} {I crossed_n crossed_p Q direct_p direct_n} {
+        for {set i 0} {$i < 9} {incr i} {
+            foreach path [expr {$i % 2 ? [list $b $a] : [list $a $b]}] {
+                netdev capx $side $couple x${path}$i $map tup } }
         dummy capx $side $model [dict get $par w] [dict get $par l]
     }
 }
@@ -301,12 +303,12 @@ proc mirrornet {net} {
     if {[regexp {^([IQ])\.(.*)$} $net -> sd rest]} { set m "[expr {$sd eq "I" ? "Q" : "I"}].$rest" }
     return $m
 }
-# The coupling row is not a mirror image but a quarter turn: core I goes to
-# core Q and core Q to core I inverted, so the crossed unit q_p to si_n
-# matches the direct unit i_p to sq_p.
+# The coupling row pairs a bus with the one at its mirror position, which
+# is not its mirror net: the crossed unit q_p to si_n faces the direct unit
+# i_p to sq_p.
 proc pairnet {row net} {
     if {$row ne "capx"} { return [mirrornet $net] }
-    return [string map {i_p q_p i_n q_n si_p sq_p si_n sq_n q_p i_n q_n i_p sq_p si_n sq_n si_p} $net]
+    return [string map {i_p q_n q_n i_p i_n q_p q_p i_n si_n sq_n sq_n si_n si_p sq_p sq_p si_p} $net]
 }
 proc quiet {net} { return [regexp {^s?[iq]_[pn]$} $net] }
 # nets with more than one bus get a spine on the axis
