@@ -115,6 +115,14 @@ proc put {row side model w l nets {extra {}}} {
     set lastkey($row,$side) $key
     if {$extra eq "bup"} { dict set terms b [lreplace [dict get $terms b] 3 3 up] }
     if {$extra eq "tup"} { dict set terms t [lreplace [dict get $terms t] 3 3 up] }
+    # timing and bank rows: the s_p side above the row, the s_n side below,
+    # so that the two timing nodes never share a track stack
+    if {$row in {capc capt0 capt3} && [string match *cap_mim* $model]} {
+        foreach {t net} $nets {
+            if {[regexp {^(s[iq]_p|[IQ]\.plate_a\d)$} $net]} {
+                dict set terms $t [lreplace [dict get $terms $t] 3 3 up] }
+        }
+    }
     lappend devices [list $row $side $gen $params $uc $hh $terms $nets $extra]
 }
 proc gap {row side um} { global cursor; set cursor($row,$side) [expr {$cursor($row,$side) + $um}] }
