@@ -117,6 +117,9 @@ proc put {row side model w l nets {extra {}}} {
     if {$extra eq "tup"} { dict set terms t [lreplace [dict get $terms t] 3 3 up] }
     # timing and bank rows: the s_p side above the row, the s_n side below,
     # so that the two timing nodes never share a track stack
+    if {$row in {capt4p capt4n} && [string match *cap_mim* $model]} {
+        dict set terms t [lreplace [dict get $terms t] 3 3 up]
+    }
     if {$row in {capc capt0 capt3} && [string match *cap_mim* $model]} {
         foreach {t net} $nets {
             if {[regexp {^(s[iq]_p|[IQ]\.plate_a\d)$} $net]} {
