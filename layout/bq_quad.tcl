@@ -15,7 +15,7 @@
 
 snap internal
 set U 200                  ;# internal units per um
-set pitch 0.8              ;# bus track pitch, um
+set pitch 0.7              ;# bus track pitch, um
 set busw 0.4               ;# bus width, um
 
 proc u {um} { global U; return [expr {int(round($um * $U))}] }
