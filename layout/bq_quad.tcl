@@ -10,8 +10,12 @@
 # every terminal drops a straight stub (metal2 from metal1 terminals,
 # metal4 from MIM plates) onto a horizontal metal3 bus of its net above or
 # below its row, and nets with more than one bus are joined by metal2 spines
-# on the axis. Device sizes are read from circuit/*.spice; a multi-finger
-# transistor is drawn as nf single-finger devices of w/nf in parallel.
+# on the axis. Drain and timing-node buses take the tracks nearest their
+# rows with a clear track either side, and in the MIM rows the s_p side
+# runs above the row and the s_n side below. tools/wirecap.py sums the
+# extracted load of those nets. Device sizes are read from
+# circuit/*.spice; a multi-finger transistor is drawn as nf single-finger
+# devices of w/nf in parallel.
 
 snap internal
 set U 200                  ;# internal units per um
