@@ -253,9 +253,11 @@ proc draw_bank {side} {
     # with dummy units at its ends
     lassign [dict get $trim xcap_p0_0] nets model par
     set w [dict get $par w]; set l [dict get $par l]
-    foreach {row bits pns} {capt0 {0 1 2} {p n} capt3 3 {p n} capt4p 4 p capt4n 4 n} {
+    # In the shared rows the s_n units stand nearer the axis, so that the
+    # s_n bus below the row ends where they do.
+    foreach {row bits pns} {capt0 {0 1 2} {n p} capt3 3 {n p} capt4p 4 p capt4n 4 n} {
         dummy $row $side $model $w $l
-        foreach bit $bits { foreach pn $pns { for {set i 0} {$i < (1 << $bit)} {incr i} {
+        foreach pn $pns { foreach bit $bits { for {set i 0} {$i < (1 << $bit)} {incr i} {
             netdev $row $side $trim xcap_${pn}${bit}_$i $map } } }
         dummy $row $side $model $w $l
     }
