@@ -10,13 +10,17 @@
 # every terminal drops a straight stub (metal2 from metal1 terminals,
 # metal4 from MIM plates) onto a horizontal metal3 bus of its net above or
 # below its row, and nets with more than one bus are joined by metal2 spines
-# on the axis. Device sizes are read from circuit/*.spice; a multi-finger
-# transistor is drawn as nf single-finger devices of w/nf in parallel.
+# on the axis. Drain and timing-node buses take the tracks nearest their
+# rows with a clear track either side, and in the MIM rows the s_p side
+# runs above the row and the s_n side below. tools/wirecap.py sums the
+# extracted load of those nets. Device sizes are read from
+# circuit/*.spice; a multi-finger transistor is drawn as nf single-finger
+# devices of w/nf in parallel.
 
 snap internal
 set U 200                  ;# internal units per um
-set pitch 1.0              ;# bus track pitch, um
-set busw 0.6               ;# bus width, um
+set pitch 0.7              ;# bus track pitch, um
+set busw 0.4               ;# bus width, um
 
 proc u {um} { global U; return [expr {int(round($um * $U))}] }
 
@@ -115,6 +119,18 @@ proc put {row side model w l nets {extra {}}} {
     set cursor($row,$side) [expr {$uc + $hw}]
     set lastkey($row,$side) $key
     if {$extra eq "bup"} { dict set terms b [lreplace [dict get $terms b] 3 3 up] }
+    if {$extra eq "tup"} { dict set terms t [lreplace [dict get $terms t] 3 3 up] }
+    # timing and bank rows: the s_p side above the row, the s_n side below,
+    # so that the two timing nodes never share a track stack
+    if {$row in {capt4p capt4n} && [string match *cap_mim* $model]} {
+        dict set terms t [lreplace [dict get $terms t] 3 3 up]
+    }
+    if {$row in {capc capt0 capt3} && [string match *cap_mim* $model]} {
+        foreach {t net} $nets {
+            if {[regexp {^(s[iq]_p|[IQ]\.plate_a\d)$} $net]} {
+                dict set terms $t [lreplace [dict get $terms $t] 3 3 up] }
+        }
+    }
     lappend devices [list $row $side $gen $params $uc $hh $terms $nets $extra]
 }
 proc gap {row side um} { global cursor; set cursor($row,$side) [expr {$cursor($row,$side) + $um}] }
@@ -238,9 +254,11 @@ proc draw_bank {side} {
     # with dummy units at its ends
     lassign [dict get $trim xcap_p0_0] nets model par
     set w [dict get $par w]; set l [dict get $par l]
-    foreach {row bits pns} {capt0 {0 1 2} {p n} capt3 3 {p n} capt4p 4 p capt4n 4 n} {
+    # In the shared rows the s_n units stand nearer the axis, so that the
+    # s_n bus below the row ends where they do.
+    foreach {row bits pns} {capt0 {0 1 2} {n p} capt3 3 {n p} capt4p 4 p capt4n 4 n} {
         dummy $row $side $model $w $l
-        foreach bit $bits { foreach pn $pns { for {set i 0} {$i < (1 << $bit)} {incr i} {
+        foreach pn $pns { foreach bit $bits { for {set i 0} {$i < (1 << $bit)} {incr i} {
             netdev $row $side $trim xcap_${pn}${bit}_$i $map } } }
         dummy $row $side $model $w $l
     }
@@ -259,15 +277,18 @@ proc draw_divider {side} {
 }
 
 # ---------------------------------------------------------------- coupling
-# On the axis: the direct paths left of it, the crossed ones right, each
-# path's nine units in a block, the p paths nearer the axis.
+# On the axis: the crossed paths left of it, the direct ones right, each
+# side's two paths interleaved p n n p, so that both timing nodes and both
+# drains see the same spans. Each timing node meets its coupling units on
+# its own side, below the row, and the drains cross the axis above it.
 proc draw_couple {} {
     global couple
     set map {i_p i_p i_n i_n q_p q_p q_n q_n si_p si_p si_n si_n sq_p sq_p sq_n sq_n}
     lassign [dict get $couple xdirect_p0] nets model par
-    foreach {side a b} {I direct_p direct_n Q crossed_p crossed_n} {
-        foreach path [list $a $b] { for {set i 0} {$i < 9} {incr i} {
-            netdev capx $side $couple x${path}$i $map } }
+    foreach {side a b} {I crossed_n crossed_p Q direct_p direct_n} {
+        for {set i 0} {$i < 9} {incr i} {
+            foreach path [expr {$i % 2 ? [list $b $a] : [list $a $b]}] {
+                netdev capx $side $couple x${path}$i $map tup } }
         dummy capx $side $model [dict get $par w] [dict get $par l]
     }
 }
@@ -276,7 +297,7 @@ foreach side {I Q} { draw_core $side; draw_bank $side }
 draw_couple
 
 # ---------------------------------------------------------------- buses
-set rowstack {nmos pmos res capk capc capt0 capt3 capt4p capt4n capx}
+set rowstack {pmos res nmos capx capk capc capt0 capt3 capt4p capt4n}
 set spinew 0
 # world x of a device's local point
 proc wx {side uc lx} { return [expr {($side eq "I" ? -1 : 1) * ($uc + $lx)}] }
@@ -300,6 +321,14 @@ proc mirrornet {net} {
     if {[regexp {^([IQ])\.(.*)$} $net -> sd rest]} { set m "[expr {$sd eq "I" ? "Q" : "I"}].$rest" }
     return $m
 }
+# The coupling row pairs a bus with the one at its mirror position, which
+# is not its mirror net: the crossed unit q_p to si_n faces the direct unit
+# i_p to sq_p.
+proc pairnet {row net} {
+    if {$row ne "capx"} { return [mirrornet $net] }
+    return [string map {i_p q_n q_n i_p i_n q_p q_p i_n si_n sq_n sq_n si_n si_p sq_p sq_p si_p} $net]
+}
+proc quiet {net} { return [regexp {^s?[iq]_[pn]$} $net] }
 # nets with more than one bus get a spine on the axis
 set spines {}
 dict for {net ks} $netbuses {
@@ -319,14 +348,18 @@ foreach net $spines {
 set ns [llength $shared]
 set i 0
 foreach net $shared { set spinex($net) [expr {(-$ns / 2.0 + $i + 0.5) * $pitch}]; incr i }
+# drains and timing nodes take three pitches, so that no other spine runs
+# beside them closer than two
+set x [expr {$ns / 2.0 * $pitch}]
 set i 0
 foreach net [concat $pairs $others] {
-    set x [expr {($ns / 2.0 + $i + 0.5) * $pitch}]
-    set spinex($net) -$x
-    if {$i < [llength $pairs]} { set spinex([mirrornet $net]) $x }
+    set slot [expr {[quiet $net] ? 3 * $pitch : $pitch}]
+    set spinex($net) [expr {-($x + $slot / 2.0)}]
+    if {$i < [llength $pairs]} { set spinex([mirrornet $net]) [expr {$x + $slot / 2.0}] }
+    set x [expr {$x + $slot}]
     incr i
 }
-set half [expr {($ns / 2.0 + $i) * $pitch}]
+set half $x
 # move every device out by the spine column
 set off [expr {$half + 2.0}]
 set moved {}
@@ -361,27 +394,36 @@ proc fits {occ a b} {
 }
 foreach row $rowstack { foreach dir {up down} {
     set items {}
-    foreach k [array names span "$row,$dir,*"] { lappend items [list $k {*}$span($k)] }
+    foreach k [array names span "$row,$dir,*"] {
+        lappend items [list $k {*}$span($k) [expr {![quiet [lindex [split $k ,] 2]]}]] }
+    # drains and timing nodes take the tracks nearest the row, so that their
+    # stubs are short and no other stub runs beside them
     set occ {}
-    foreach it [lsort -real -index 1 $items] {
+    foreach it [lsort -integer -index 3 [lsort -real -index 1 $items]] {
         lassign $it k a b
         if {[info exists track($k)]} continue
         set group [list [list $k $a $b]]
-        set mk "$row,$dir,[mirrornet [lindex [split $k ,] 2]]"
+        set mk "$row,$dir,[pairnet $row [lindex [split $k ,] 2]]"
         if {$mk ne $k && [info exists span($mk)] && ![info exists track($mk)]
             && [fits [list [list $a $b]] {*}$span($mk)]} {
             lappend group [list $mk {*}$span($mk)]
         }
-        for {set t 0} {1} {incr t} {
-            if {$t >= [llength $occ]} { lappend occ {} }
+        # a drain or timing-node bus keeps the tracks on either side of it
+        # clear over its length
+        set wide [quiet [lindex [split $k ,] 2]]
+        for {set t $wide} {1} {incr t} {
+            while {[llength $occ] <= $t + $wide} { lappend occ {} }
             set ok 1
-            foreach g $group { lassign $g gk ga gb; if {![fits [lindex $occ $t] $ga $gb]} { set ok 0 } }
+            foreach g $group { lassign $g gk ga gb
+                for {set n [expr {$t - $wide}]} {$n <= $t + $wide} {incr n} {
+                    if {![fits [lindex $occ $n] $ga $gb]} { set ok 0 } } }
             if {$ok} break
         }
         foreach g $group {
             lassign $g gk ga gb
             set track($gk) $t
-            lset occ $t [concat [lindex $occ $t] [list [list $ga $gb]]]
+            for {set n [expr {$t - $wide}]} {$n <= $t + $wide} {incr n} {
+                lset occ $n [concat [lindex $occ $n] [list [list $ga $gb]]] }
         }
     }
     set ntracks($row,$dir) [llength $occ]
@@ -486,7 +528,7 @@ foreach k [lsort [array names track capk,up,*]] { puts "track $k $track($k) span
 set same 0; set differ {}
 foreach k [array names track] {
     lassign [split $k ,] row dir net
-    set mk "$row,$dir,[mirrornet $net]"
+    set mk "$row,$dir,[pairnet $row $net]"
     if {$mk eq $k || ![info exists track($mk)]} continue
     if {$track($mk) == $track($k)} { incr same } else { lappend differ $k }
 }
