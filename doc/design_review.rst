@@ -124,8 +124,9 @@ outcome of each.
      - medium
      - The cw_* capacitors stay in the simulated schematics, updated from
        the extracted values, and are left out of the LVS netlist only.
-     - Not built yet, because no block is drawn. The rule is written in
-       the wire-load section of ``circuit/bq_core.spice`` and the case
+     - Open. bq_quad is drawn and its LVS netlist leaves the cw_*
+       capacitors out (``make lvs-netlist``), but their values are not yet
+       updated to the extracted wire load of ``runs/layout``. The case
        stands in ``signoff/pending`` under ``wire_loads``.
    * - 11
      - Trim pins driven at 1.8 V whatever the supply hide the switches'

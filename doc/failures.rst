@@ -161,8 +161,12 @@ unless the entry names one.
      - Every terminal dropped onto cell-wide metal3 buses at 1 um pitch,
        which put 278 to 302 fF of wire on each timing node and 154 to
        167 fF on each drain.
-     - The units of each net group were placed side by side with short
-       straps (``layout/bq_quad.tcl``).
+     - Partly fixed. The rows were restacked so the timing and drain buses
+       take the tracks nearest their rows, at 0.4 um width and 0.7 um
+       pitch, which cut the load to 89 to 94 fF on a drain and 171 to
+       178 fF on a timing node. The extracted core still runs at 337 MHz at
+       tt (``runs/layout``), so the whole-LO rows stay on the schematic and
+       the case stands in ``signoff/pending``.
    * - 19
      - LVS failed on the gated divider, with res_high_po of W = 1.41 um
        in the schematic and 0.35 um in the layout.

@@ -303,19 +303,25 @@ set spinew 0
 proc wx {side uc lx} { return [expr {($side eq "I" ? -1 : 1) * ($uc + $lx)}] }
 
 # bus demand per row and direction: net -> {xmin xmax}
-foreach d $devices {
-    lassign $d row side gen params uc hh terms nets extra
-    foreach {t net} $nets {
-        lassign [dict get $terms $t] lx ly layer dir
-        set x [wx $side $uc $lx]
-        set k "$row,$dir,$net"
-        if {[info exists span($k)]} {
-            lassign $span($k) a b
-            set span($k) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-        } else { set span($k) [list $x $x] }
-        dict lappend netbuses $net $k
+proc measure_spans {} {
+    global devices span netbuses
+    array unset span
+    set netbuses {}
+    foreach d $devices {
+        lassign $d row side gen params uc hh terms nets extra
+        foreach {t net} $nets {
+            lassign [dict get $terms $t] lx ly layer dir
+            set x [wx $side $uc $lx]
+            set k "$row,$dir,$net"
+            if {[info exists span($k)]} {
+                lassign $span($k) a b
+                set span($k) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            } else { set span($k) [list $x $x] }
+            dict lappend netbuses $net $k
+        }
     }
 }
+measure_spans
 proc mirrornet {net} {
     set m [string map {i_p q_p i_n q_n si_p sq_p si_n sq_n q_p i_p q_n i_n sq_p si_p sq_n si_n} $net]
     if {[regexp {^([IQ])\.(.*)$} $net -> sd rest]} { set m "[expr {$sd eq "I" ? "Q" : "I"}].$rest" }
@@ -365,19 +371,7 @@ set off [expr {$half + 2.0}]
 set moved {}
 foreach d $devices { lset d 4 [expr {[lindex $d 4] + $off}]; lappend moved $d }
 set devices $moved
-array unset span
-foreach d $devices {
-    lassign $d row side gen params uc hh terms nets extra
-    foreach {t net} $nets {
-        lassign [dict get $terms $t] lx ly layer dir
-        set x [wx $side $uc $lx]
-        set k "$row,$dir,$net"
-        if {[info exists span($k)]} {
-            lassign $span($k) a b
-            set span($k) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-        } else { set span($k) [list $x $x] }
-    }
-}
+measure_spans
 foreach k [array names span] {
     set net [lindex [split $k ,] 2]
     if {[info exists spinex($net)]} {

@@ -23,6 +23,7 @@ namespace eval crossings {
 }
 
 # ---------------------------------------------------------------- run pool
+# Mismatch samples stay out, because the crossings are corner runs.
 proc crossings::start {corner bench} {
     variable root
     variable config
@@ -32,7 +33,7 @@ proc crossings::start {corner bench} {
     file delete -force $folder
     file mkdir $work
     set log [open $folder.log w]
-    set command [list signoff sim $config $bench --corner $corner --out $folder]
+    set command [list signoff sim $config $bench --corner $corner --samples 0 --out $folder]
     cd $root
     set channel [open |[concat $command [list 2>@1]] r]
     fconfigure $channel -blocking 0
