@@ -90,8 +90,8 @@ netlist) run with:
     make test
 
 Continuous integration runs `.ci/run`, which installs its packages, runs
-`make test`, builds the drawn core with `make layout`, runs `signoff run` on each configuration in `signoff/` and
-prints `signoff/pending`. pytest comes from PyPI, and tcl, tcllib, make and
+`make test`, builds the drawn core with `make layout`, runs `signoff run`
+on each configuration in `signoff/` and prints `signoff/pending`. pytest comes from PyPI, and tcl, tcllib, make and
 patch from Debian.
 
 ## 3. Ports
