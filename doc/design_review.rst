@@ -87,7 +87,11 @@ and whether that run exists yet.
      - low
      - The fast, res and cap low, -40 C crossing is expected outside the
        trim range and is listed.
-     - Not run yet. It stands in ``signoff/pending``.
+     - Run once (``runs/crossings``). At ff, -40 C, 1.9 V with low
+       passives the trim search lands at code 31 with +1.490 %, inside the
+       limit. The slow and hot crossing misses instead, with code 0 at
+       -3.224 % (ss, 85 C, 1.7 V, high passives), and stands in
+       ``signoff/pending``.
 
 2. Cases from the second reading
 --------------------------------
@@ -194,8 +198,10 @@ failing case and where it stands in this project.
      - medium
      - The trimmed bench prints the signed phase, and an own row holds its
        sigma over the mismatch run at 1.2 deg.
-     - Own row ``quad_phase_sigma``, with a pytest case on the signed
-       phase of the trim search (``tests/test_trim_search.py``).
+     - Open. Own row ``quad_phase_sigma``, with a pytest case on the
+       signed phase of the trim search (``tests/test_trim_search.py``),
+       reads 1.336 deg on the schematic (``runs/signoff``) and stands in
+       ``signoff/pending``. The coupling strength is not yet chosen again.
    * - 16
      - With en low the two banks' dividers drew about 23 uA and the clamp
        sank the whole of iref.

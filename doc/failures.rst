@@ -173,3 +173,11 @@ unless the entry names one.
      - The layout script took the 0.35 um generator for every high-ohmic
        resistor.
      - ``layout/bq_quad.tcl`` picks the generator from the netlist width.
+   * - 20
+     - At ss, 85 C with high passives the code-stepped run printed no trim
+       figures.
+     - The bench measures the last 15 ns of each 25 ns code step and needs
+       three full cycles there. Codes 30 and 31 run near 258 MHz, which
+       leaves fewer.
+     - Not fixed. The crossing is listed in ``signoff/pending`` with the
+       codes that were measured (``runs/crossings``).

@@ -29,46 +29,67 @@ drive the four mixers of a double-quadrature down-converter.
 
 ## 1. Results
 
-Every figure in this section comes from the schematic with estimated wire
-loads, since no block is drawn yet and no Verilog-A model exists yet. The corners are tt (1.8 V, 27 C), ss (ss devices, res and cap high,
-1.7 V, -40 C) and ff (ff devices, res and cap low, 1.9 V, 85 C). The
-function, supply and temperature benches use code 13.
+The corners are tt (1.8 V, 27 C), ss (ss devices, res and cap high, 1.7 V,
+-40 C) and ff (ff devices, res and cap low, 1.9 V, 85 C). The function,
+supply and temperature benches use code 13. No Verilog-A model exists yet.
 
-The table below is copied from the sign-off run recorded in
-`runs/signoff` (schematic, 2026-12-24). The mismatch row is the worst of 20
-fixed-seed samples at tt. The rows after the specification's own are rows of
-this project that judge the bias block and the trim switches.
+The table below is copied from the sign-off run recorded in `runs/signoff`
+(2026-12-24). Every row of `signoff/bq_lo.toml` comes from the schematic
+with estimated wire loads, because the whole-LO rows do not run on the
+drawn core yet (section 5 and `signoff/pending`). The mismatch rows take
+the 20 fixed-seed samples at tt. The rows after the specification's own
+are rows of this project.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| main_typical, I to Q phase (deg) | 80 to 100 | 89.96 | | | met |
-| main_corners, smallest LO amplitude (mV) | at least 250 | 371.8 | 407.9 | 320.6 | met |
-| trim_monotonic, smallest step down (%) | at least 0 | 1.308 | 1.335 | 1.278 | met |
-| trim_step, largest step (%) | at most 3 | 2.893 | 3.035 | 2.868 | missed at ss, pending |
-| trim_range, f(0) / f(31) | at least 1.85 | 1.877 | 1.902 | 1.851 | met |
-| trim_accuracy, error at chosen code (%) | -1.5 to 1.5 | -0.142 | 0.069 | 0.654 | met |
-| chosen trim code | | 12 | 2 | 27 | |
-| quad_error at chosen code (deg) | at most 2 | 0.041 | 0.061 | 0.023 | met |
-| quad_error_mismatch, 20 samples (deg) | at most 5 | 1.895 | | | met |
-| stretch, quad_error under mismatch (deg) | at most 2 | 1.895 | | | met |
-| iq_imbalance (dB) | at most 0.5 | 0.00003 | 0.00057 | 0.00001 | met |
-| lock_pos, enable to lock (ns) | at most 150 | 6.46 | 28.60 | 27.18 | met |
-| lock_neg, enable to lock (ns) | at most 150 | 6.46 | 28.65 | 27.22 | met |
-| supply_pushing, 1.7 to 1.9 V (%) | at most 2 | 0.560 | 0.754 | 0.343 | met |
-| stretch, temp_drift 0 to 70 C (%) | at most 3 | 4.71 | 5.20 | 4.07 | missed, pending |
-| power at 1.8 V (mW) | at most 7.5 | 3.787 | | | met |
-| model_agreement (%) | at most 3 | | | | no model yet, pending |
-| vbn_settle (ns) | at most 20 | 3.26 | 3.13 | 3.36 | met |
-| trim_on_vgs at 1.9 V (V) | at most 1.9 | 1.620 | 1.625 | 1.613 | met |
-| trim_off_vgs, worst of 1.7 and 1.9 V (V) | at least 0 | 0.225 | 0.244 | 0.319 | met |
-| trim_plate_high at 1.9 V (V) | at most 1.9 | 1.325 | 1.330 | 1.381 | met |
-| trim_plate_low, worst of 1.7 and 1.9 V (V) | at least 0 | 0.225 | 0.239 | 0.260 | met |
+| Row | Limit | tt | ss | ff | View | Status |
+|---|---|---|---|---|---|---|
+| main_typical, I to Q phase (deg) | 80 to 100 | 89.96 | | | schematic | met |
+| main_corners, smallest LO amplitude (mV) | at least 250 | 371.9 | 408.0 | 320.6 | schematic | met |
+| trim_monotonic, smallest step down (%) | at least 0 | 1.318 | 1.350 | 1.282 | schematic | met |
+| trim_step, largest step (%) | at most 3 | 2.979 | 3.106 | 2.890 | schematic | missed at ss, pending |
+| trim_range, f(0) / f(31) | at least 1.85 | 1.887 | 1.914 | 1.858 | schematic | met |
+| trim_accuracy, error at chosen code (%) | -1.5 to 1.5 | -0.229 | 0.420 | 0.552 | schematic | met |
+| chosen trim code | | 12 | 2 | 27 | schematic | |
+| quad_error at chosen code (deg) | at most 2 | 0.041 | 0.062 | 0.023 | schematic | met |
+| quad_error_mismatch, worst of 20 samples (deg) | at most 5 | 2.973 | | | schematic | met |
+| stretch, quad_error under mismatch (deg) | at most 2 | 2.973 | | | schematic | missed, gates nothing |
+| iq_imbalance (dB) | at most 0.5 | 0.00004 | 0.00056 | 0.00002 | schematic | met |
+| lock_pos, enable to lock (ns) | at most 150 | 5.74 | 6.16 | 6.21 | schematic | met |
+| lock_neg, enable to lock (ns) | at most 150 | 6.67 | 7.36 | 6.94 | schematic | met |
+| supply_pushing, 1.7 to 1.9 V (%) | at most 2 | 0.643 | 0.825 | 0.360 | schematic | met |
+| stretch, temp_drift 0 to 70 C (%) | at most 3 | 4.76 | 5.26 | 4.06 | schematic | missed, gates nothing |
+| power at 1.8 V (mW) | at most 7.5 | 4.154 | | | schematic | met |
+| model_agreement (%) | at most 3 | | | | | no model yet, pending |
+| kick_sets_start, runs whose first swing follows the kick | at least 2 | 2 | 2 | 2 | schematic | met |
+| quad_phase_sigma, 20 samples (deg) | at most 1.2 | 1.336 | | | schematic | missed, pending |
+| vbn_settle (ns) | at most 20 | 3.26 | 3.13 | 3.36 | schematic | met |
+| trim_on_vgs at 1.9 V (V) | at most 1.9 | 1.618 | 1.627 | 1.606 | schematic | met |
+| trim_off_vgs, worst of 1.7 and 1.9 V (V) | at least 0 | 0.838 | 0.854 | 0.890 | schematic | met |
+| trim_plate_high at 1.9 V (V) | at most 1.9 | 1.9094 | 1.9096 | 1.9078 | schematic | missed, pending |
+| trim_plate_low, worst of 1.7 and 1.9 V (V) | at least 0 | 0.255 | 0.241 | 0.268 | schematic | met |
+| disabled_current (uA) | at most 1 | 0.0002 | 0.0002 | 0.0042 | schematic | met |
 
-The run ended in `SIGNOFF OPEN`. The planted fault that wires the crossed
-coupling path direct failed `main_typical`, as it must. The open items are
-listed in `signoff/pending`, which CI prints. They are the ss trim step, the
-model and its agreement row, the drawn and extracted core, the spread split,
-the datasheet, the corner crossings and the temperature stretch row.
+The drawn core is judged alone by `signoff/bq_quad.toml` in the same run.
+Its DRC finds no violation, its LVS matches, and the row below comes from
+the extracted core (capacitance only).
+
+| Row | Limit | tt | ss | ff | View | Status |
+|---|---|---|---|---|---|---|
+| quad_error_block, drawn core alone at code 13 (deg) | at most 2 | 0.885 | 0.882 | 0.812 | extracted | met |
+
+The extracted core runs at 337.3 MHz at tt and code 13, where the
+schematic runs at 489.4 MHz, because the drawing still carries 171 to
+178 fF of wire on each timing node (`runs/layout`). The planted circuit
+fault (crossed path wired direct) fails `main_typical` and the planted
+layout fault (one coupling path on the wrong timing node) fails LVS, as
+they must. The run of `signoff/bq_lo.toml` ends in `SIGNOFF OPEN`, with
+every failed item on the list in `signoff/pending` that CI prints, and the
+run of `signoff/bq_quad.toml` ends in `SIGNOFF PASS`.
+
+The range crossings of the specification ran once outside CI
+(`runs/crossings`). 500 MHz is out of reach at ss, 85 C, 1.7 V with high
+passives, where code 0 runs at 483.9 MHz (-3.22 %). The budget behind this
+and three attempts at the core's temperature coefficient are in
+`runs/retune`.
 
 ## 2. Getting started
 
