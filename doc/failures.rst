@@ -157,7 +157,8 @@ unless the entry names one.
        (``runs/rails``).
    * - 18
      - The first drawn bq_quad ran at 299.7 MHz at code 13 and tt in the
-       ``quad`` bench, where the schematic runs at 489 MHz.
+       ``quad`` bench, where the schematic runs at 489 MHz
+       (``runs/layout``).
      - Every terminal dropped onto cell-wide metal3 buses at 1 um pitch,
        which put 278 to 302 fF of wire on each timing node and 154 to
        167 fF on each drain.

@@ -77,7 +77,7 @@ the extracted core (capacitance only).
 | quad_error_block, drawn core alone at code 13 (deg) | at most 2 | 0.885 | 0.882 | 0.812 | extracted | met |
 
 The extracted core runs at 337.3 MHz at tt and code 13, where the
-schematic runs at 489.4 MHz, because the drawing still carries 171 to
+schematic runs at 488.9 MHz, because the drawing still carries 171 to
 178 fF of wire on each timing node (`runs/layout`). The planted circuit
 fault (crossed path wired direct) fails `main_typical` and the planted
 layout fault (one coupling path on the wrong timing node) fails LVS, as
@@ -217,7 +217,7 @@ under `runs/`. The sweeps need gnuplot for their plots.
 
 ## 6. Run time
 
-The times below come from the sign-off run recorded in `runs/signoff`, one
+The times below come from the sign-off runs recorded in `runs/signoff`, one
 run of `.ci/run` in a fresh clone with an empty HOME on the 8 cores of the
 build machine. Each ngspice run uses one thread, and a bench's time is the
 sum over its run folders of the time from the first file to the last, which
@@ -225,14 +225,15 @@ stands for its CPU time.
 
 | Bench | Runs | CPU (s) | Longest run (s) |
 |---|---|---|---|
-| function | 3 | 264 | 90 |
-| trim_steps | 3 | 392 | 132 |
-| trimmed (search and final run) | 23 | 3462 | 157 |
-| supply | 3 | 192 | 65 |
-| tempco | 3 | 194 | 67 |
-| bias_settle | 3 | 3 | 1 |
-| trim_stress | 6 | 390 | 66 |
+| function | 3 | 353 | 120 |
+| trim_steps | 3 | 481 | 167 |
+| trimmed (search and final run) | 23 | 3960 | 206 |
+| supply | 3 | 202 | 69 |
+| tempco | 3 | 207 | 75 |
+| bias_settle | 3 | 2 | 1 |
+| trim_stress | 6 | 508 | 86 |
+| disabled | 3 | 13 | 4 |
+| quad (drawn core, extracted) | 3 | 198 | 67 |
 
-The whole of `.ci/run` took 733 s of wall time and 4954 s of user CPU. The
-spec check took 647 s and the fault check 72 s of that wall time, and
-`make test` takes under 10 s.
+The whole of `.ci/run` took 926 s of wall time. The spec check of
+`signoff/bq_lo.toml` took 748 s and its fault check 81 s of that time.
