@@ -5,7 +5,7 @@
 CONFIG ?= signoff/bq_lo.toml
 CORNER ?= tt
 
-.PHONY: all function test check-generated trim-netlist signoff bias stress blocks crossings
+.PHONY: all function test check-generated trim-netlist schematic-top signoff bias stress blocks crossings
 .PHONY: layout lvs-netlist layout-png quad-signoff
 
 all: test
@@ -25,8 +25,12 @@ test: check-generated
 trim-netlist:
 	tclsh tools/gen_trim.tcl > circuit/bq_trim.spice
 
+schematic-top:
+	tclsh tools/gen_schematic_top.tcl > bench/schematic_top.spice
+
 check-generated:
 	tclsh tools/gen_trim.tcl | diff -q - circuit/bq_trim.spice
+	tclsh tools/gen_schematic_top.tcl | diff -q - bench/schematic_top.spice
 
 # ---------------------------------------------------------------- sign-off
 signoff:

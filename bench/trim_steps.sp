@@ -3,8 +3,9 @@
 * trim_steps.sp     Frequency at every trim code, one run
 * ------------------------------------------------------------------------
 
-.include ../circuit/bq_quad.spice
-.include ../circuit/bq_top.spice
+* The specification holds this run on the schematic, so bq_top comes with
+* its quad built from the leaf cells.
+.include schematic_top.spice
 
 * ---------------------------------------------------------------- settings
 * Code k is applied from first_ns + k step_ns. Bit b is a pulse train of

@@ -3,11 +3,12 @@
 * trimmed_run.sp     Template for the trim search runs
 * ------------------------------------------------------------------------
 * tools/trim_search.py fills the fields between at signs for each run.
+* @TOP@ is circuit/bq_top.spice, whose bq_quad comes from the netlist,
+* or bench/schematic_top.spice in a mismatch sample.
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/circuit/bq_quad.spice
-.include @ROOT@/circuit/bq_top.spice
+.include @TOP@
 
 * ---------------------------------------------------------------- settings
 .param code       = @CODE@

@@ -17,7 +17,8 @@ POST  = os.path.join(ROOT, "bench", "bq_post.tcl")
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from trim_search import TrimTableError, pick_code, search  # noqa: E402
+from trim_search import (BenchError, TrimTableError, pick_code,  # noqa: E402
+                         search, top_file)
 
 
 # ------------------------------------------------------------------------
@@ -157,11 +158,11 @@ def test_search_reports_non_monotonic_device():
 # Command line on the stand-in bench
 # ------------------------------------------------------------------------
 
-def run_command(root, run_dir, template):
+def run_command(root, run_dir, template, seed="1"):
     environment = dict(os.environ,
                        SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt",
                        SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27",
-                       SIGNOFF_SEED="1", SIGNOFF_DIR=str(run_dir),
+                       SIGNOFF_SEED=seed, SIGNOFF_DIR=str(run_dir),
                        SIGNOFF_HEADER=os.path.join(CASES,
                                                    "stand_in_header.sp"),
                        SIGNOFF_NETLIST=os.path.join(CASES,
@@ -169,6 +170,8 @@ def run_command(root, run_dir, template):
     os.makedirs(run_dir, exist_ok=True)
     return subprocess.run(
         [sys.executable, TOOL, "--template", os.path.join(CASES, template),
+         "--top", os.path.join(CASES, "stand_in_top.sp"),
+         "--sample-top", os.path.join(CASES, "stand_in_sample_top.sp"),
          "--search-ns", "80", "--final-ns", "100"],
         cwd=root, env=environment, capture_output=True, text=True)
 
@@ -222,6 +225,35 @@ def test_command_end_to_end(tmp_path, post):
     rows = (run_dir / "trim_table.csv").read_text().splitlines()
     assert rows[0] == "code,freq_mhz"
     assert len(rows) == 1 + int(figures["search_runs"])
+
+
+@pytest.mark.parametrize("seed, top, other", [
+    ("1", "stand_in_sample_top.sp", "stand_in_top.sp"),
+    ("", "stand_in_top.sp", "stand_in_sample_top.sp"),
+])
+def test_command_takes_sample_top_only_with_seed(tmp_path, seed, top, other):
+    root = stand_in_root(tmp_path)
+    run_dir = tmp_path / "run"
+    completed = run_command(root, run_dir, "stand_in_template.sp", seed)
+    assert completed.returncode == 0, completed.stderr
+    decks = list(run_dir.glob("*.sp"))
+    assert decks
+    for deck in decks:
+        text = deck.read_text()
+        assert f".include {os.path.join(CASES, top)}\n" in text
+        assert os.path.join(CASES, other) not in text
+
+
+def test_top_file_known_answers():
+    assert top_file("", "nominal.sp", "sample.sp") == "nominal.sp"
+    assert top_file("17", "nominal.sp", "sample.sp") == "sample.sp"
+    assert top_file("17", "nominal.sp", "") == "nominal.sp"
+    assert top_file("", "nominal.sp", "") == "nominal.sp"
+
+
+def test_top_file_garbled_seed_fails():
+    with pytest.raises(BenchError, match="not a whole number"):
+        top_file("seven", "nominal.sp", "sample.sp")
 
 
 @pytest.mark.parametrize("template, post_text, messages", [

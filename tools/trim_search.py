@@ -170,12 +170,13 @@ def parse_figures(text):
 
 class Bench:
 
-    def __init__(self, root, run_dir, header, netlist, template):
+    def __init__(self, root, run_dir, header, netlist, template, top):
         self.root = root
         self.run_dir = run_dir
         self.header = header
         self.netlist = netlist
         self.template = template
+        self.top = top
         self.runs = 0
 
     def write_deck(self, stem, code, stop_ns):
@@ -184,6 +185,7 @@ class Bench:
         text = self.template
         for name, value in (("@HEADER@",  self.header),
                             ("@NETLIST@", self.netlist),
+                            ("@TOP@",     self.top),
                             ("@ROOT@",    self.root),
                             ("@CODE@",    str(code)),
                             ("@STOP_NS@", f"{stop_ns:g}"),
@@ -252,7 +254,16 @@ def read_environment():
         if not value:
             raise BenchError(f"environment variable {name} is not set")
         values[name] = os.path.abspath(value)
+    values["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "").strip()
     return values
+
+
+def top_file(seed, top, sample_top):
+    """The netlist of bq_top for this run: a mismatch sample (a seed is set)
+    takes the schematic quad where one is given."""
+    if seed and not seed.isdigit():
+        raise BenchError(f"seed {seed!r} is not a whole number")
+    return sample_top if seed and sample_top else top
 
 
 def parse_arguments(argv):
@@ -260,6 +271,10 @@ def parse_arguments(argv):
         description="Search the BQ500 trim code for the command bench.")
     parser.add_argument("--template", required=True,
                         help="deck template, relative to the project root")
+    parser.add_argument("--top", required=True,
+                        help="netlist of bq_top for the nominal runs")
+    parser.add_argument("--sample-top", default="",
+                        help="netlist of bq_top for the mismatch samples")
     parser.add_argument("--search-ns", type=float, default=150.0,
                         help="transient length of each search run")
     parser.add_argument("--final-ns", type=float, default=300.0,
@@ -277,14 +292,19 @@ def main(argv=None):
         environment = read_environment()
         with open(os.path.join(root, arguments.template)) as handle:
             template = handle.read()
+        top = os.path.join(root, top_file(environment["SIGNOFF_SEED"],
+                                          arguments.top, arguments.sample_top))
+        if not os.path.isfile(top):
+            raise BenchError(f"no top netlist {top}")
     except (BenchError, OSError) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1
+    print(f"trim_search: top netlist {top}", file=sys.stderr)
 
     run_dir = environment["SIGNOFF_DIR"]
     os.makedirs(run_dir, exist_ok=True)
     bench = Bench(root, run_dir, environment["SIGNOFF_HEADER"],
-                  environment["SIGNOFF_NETLIST"], template)
+                  environment["SIGNOFF_NETLIST"], template, top)
 
     def measure(code):
         figures = bench.run(f"search_code_{code:02d}", code,

@@ -5,6 +5,7 @@
 
 .include @HEADER@
 .include @NETLIST@
+.include @TOP@
 .option num_threads=1
 
 * Period affine in code: 700 MHz at code 0, 370 MHz at code 31
