@@ -15,17 +15,7 @@
 .param kick_ns    = 6
 .param kick_level = 1.8
 
-* ---------------------------------------------------------------- supply and reference
-vsupply    vdd          0     {vdd}
-ireference vdd          iref  200u
-rreference vdd          iref  1meg
-
-* ---------------------------------------------------------------- enable and kick
-venable    enable_drive 0     pwl(0 0 {enable_ns*1n-50p} 0 {enable_ns*1n+50p} {vdd})
-renable    enable_drive en    1k
-vkick      kick_drive   0     pwl(0 0.9 {kick_ns*1n-50p} 0.9 {kick_ns*1n+50p} {kick_level})
-rkick      kick_drive   kick  1k
-
+.include lo_drive.sp
 .include lo_code.sp
 
 * ---------------------------------------------------------------- mirror and core

@@ -121,7 +121,7 @@ proc sweep::snapshot {work} {
     foreach path [glob [file join $root circuit *.spice]] {
         file copy $path $source
     }
-    foreach name {lo_bench.sp lo_code.sp mixer_load.sp function.sp} {
+    foreach name {lo_bench.sp lo_drive.sp lo_code.sp mixer_load.sp function.sp} {
         file copy [file join $root bench $name] $source
     }
     return $source
