@@ -4,18 +4,20 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_quad.tcl
 # (make layout). Writes build/layout/bq_quad.gds.
 #
-# Plan. Core I and its bank lie left of the vertical axis, core Q and its
-# bank are their mirror image on the right, and the coupling units sit on
-# the axis. Devices stand in rows (nfets, pfets, resistors, capacitors);
-# every terminal drops a straight stub (metal2 from metal1 terminals,
-# metal4 from MIM plates) onto a horizontal metal3 bus of its net above or
-# below its row, and nets with more than one bus are joined by metal2 spines
-# on the axis. Drain and timing-node buses take the tracks nearest their
-# rows with a clear track either side, and in the MIM rows the s_p side
-# runs above the row and the s_n side below. tools/wirecap.py sums the
-# extracted load of those nets. Device sizes are read from
-# circuit/*.spice; a multi-finger transistor is drawn as nf single-finger
-# devices of w/nf in parallel.
+# Core I lies left of the vertical axis and core Q is its mirror image on
+# the right. Each side stacks, from the bottom: the bank's NAND pfets, its
+# bias and divider resistors, its switch and NAND nfets, the MIM block,
+# the pair with its tails, and the loads. The MIM block holds every unit
+# cell of the side (coupling units nearest the axis, then the timing, kick
+# and bank units) in columns: a metal4 strap joins the top plates of a
+# column, and a metal4 line on the via3 pads joins the bottom plates of
+# each run of units on one net. Timing nodes and drains leave the block
+# upwards, plates and kick units downwards, so the timing-node buses sit
+# between the block and the pair. Every other terminal drops a straight
+# stub onto a metal3 bus of its net beside its row, and nets with buses
+# in more than one row are joined by metal2 spines on the axis. Device
+# sizes and unit counts are read from circuit/*.spice; a multi-finger
+# transistor is drawn as nf single-finger devices of w/nf in parallel.
 
 snap internal
 set U 200                  ;# internal units per um
@@ -118,43 +120,35 @@ proc put {row side model w l nets {extra {}}} {
     set uc [expr {$cursor($row,$side) + $gap + $hw}]
     set cursor($row,$side) [expr {$uc + $hw}]
     set lastkey($row,$side) $key
-    if {$extra eq "bup"} { dict set terms b [lreplace [dict get $terms b] 3 3 up] }
-    if {$extra eq "tup"} { dict set terms t [lreplace [dict get $terms t] 3 3 up] }
-    # timing and bank rows: the s_p side above the row, the s_n side below,
-    # so that the two timing nodes never share a track stack
-    if {$row in {capt4p capt4n} && [string match *cap_mim* $model]} {
-        dict set terms t [lreplace [dict get $terms t] 3 3 up]
-    }
-    if {$row in {capc capt0 capt3} && [string match *cap_mim* $model]} {
-        foreach {t net} $nets {
-            if {[regexp {^(s[iq]_p|[IQ]\.plate_a\d)$} $net]} {
-                dict set terms $t [lreplace [dict get $terms $t] 3 3 up] }
-        }
-    }
-    lappend devices [list $row $side $gen $params $uc $hh $terms $nets $extra]
+    lappend devices [list $row $side $gen $params $uc $hh $terms $nets $extra 0]
 }
 proc gap {row side um} { global cursor; set cursor($row,$side) [expr {$cursor($row,$side) + $um}] }
 
-# A netlist device, split into its fingers, with nets mapped by the side.
+# Nets of a netlist device, mapped by the side.
+proc mapnets {devs name map side} {
+    set m {}
+    foreach n [lindex [dict get $devs $name] 0] {
+        lappend m [expr {[dict exists $map $n] ? [dict get $map $n] : "$side.$n"}]
+    }
+    return $m
+}
+
+# A netlist device, split into its fingers.
 proc netdev {row side devs name map {extra {}}} {
     lassign [dict get $devs $name] nets model par
-    set m {}
-    foreach n $nets { lappend m [expr {[dict exists $map $n] ? [dict get $map $n] : "$side.$n"}] }
+    set m [mapnets $devs $name $map $side]
     set w [dict get $par w]; set l [dict get $par l]
     set nf [expr {[dict exists $par nf] ? [dict get $par nf] : 1}]
     switch -glob $model {
         *fet* { set t [list d [lindex $m 0] g [lindex $m 1] s [lindex $m 2]]
                 for {set f 0} {$f < $nf} {incr f} { put $row $side $model [expr {double($w) / $nf}] $l $t $extra } }
         *res* { put $row $side $model $w $l [list a [lindex $m 0] b [lindex $m 1]] $extra }
-        *cap* { if {$w != 2.75 || $l != 2.75} { error "$name is not the 2.75 um unit" }
-                put $row $side $model $w $l [list t [lindex $m 0] b [lindex $m 1]] $extra }
     }
 }
 proc dummy {row side model w l} {
     switch -glob $model {
         *fet* { put $row $side $model $w $l {d vss g vss s vss} tie }
         *res* { put $row $side $model $w $l {a vss b vss} }
-        *cap* { put $row $side $model $w $l {t vss b vss} }
     }
 }
 
@@ -168,6 +162,7 @@ set coremap(I) {d_p i_p d_n i_n s_p si_p s_n si_n kick_p kick kick_n vss vbn vbn
 set coremap(Q) {d_p q_p d_n q_n s_p sq_p s_n sq_n kick_p vss kick_n vss vbn vbn vdd vdd vss vss}
 set trimmap(I) {s_p si_p s_n si_n trim4 trim4 trim3 trim3 trim2 trim2 trim1 trim1 trim0 trim0 en en vdd vdd vss vss}
 set trimmap(Q) {s_p sq_p s_n sq_n trim4 trim4 trim3 trim3 trim2 trim2 trim1 trim1 trim0 trim0 en en vdd vdd vss vss}
+set couplemap  {i_p i_p i_n i_n q_p q_p q_n q_n si_p si_p si_n si_n sq_p sq_p sq_n sq_n}
 
 proc draw_core {side} {
     global core coremap
@@ -198,31 +193,21 @@ proc draw_core {side} {
         netdev nmos $side $core ${n}_f $map
     }
     dummy nmos $side $model $tw $tl
-    # loads: each in four series segments, interleaved, dummies at the ends
+    # loads: each in four series segments, interleaved, dummies at the ends.
+    # The drain and vdd ends of each chain sit at the bottom of the row,
+    # next to the pair, so that the drain stub is short.
     lassign [dict get $core xload_p] nets model par
     set w [dict get $par w]; set sl [expr {[dict get $par l] / 4.0}]
-    dummy res $side $model $w $sl
+    dummy load $side $model $w $sl
     foreach k {1 2 3 4} {
         foreach n {p n} {
-            set top [dict get $map d_$n]; set a "$side.load${n}_$k"
-            set chain [list vdd "$side.load${n}_1" "$side.load${n}_2" "$side.load${n}_3" $top]
-            set from [lindex $chain [expr {$k - 1}]]; set to [lindex $chain $k]
-            # odd segments run down from the upper node, even ones up
-            if {$k % 2} { put res $side $model $w $sl [list a $from b $to]
-            } else {      put res $side $model $w $sl [list a $to b $from] }
+            set chain [list vdd "$side.load${n}_1" "$side.load${n}_2" "$side.load${n}_3" [dict get $map d_$n]]
+            set lower [lindex $chain [expr {$k - 1}]]; set upper [lindex $chain $k]
+            if {$k % 2} { put load $side $model $w $sl [list a $upper b $lower]
+            } else {      put load $side $model $w $sl [list a $lower b $upper] }
         }
     }
-    dummy res $side $model $w $sl
-    # timing units, half each way, and the kick units, dummies at the ends
-    lassign [dict get $core xtime_0] nets model par
-    dummy capc $side $model [dict get $par w] [dict get $par l]
-    for {set i 0} {$i < 14} {incr i} { netdev capc $side $core xtime_$i $map }
-    dummy capc $side $model [dict get $par w] [dict get $par l]
-    # kick units in a row of their own, kick_n nearer the axis: every kick
-    # unit's bottom plate rises by the same stub onto the same track, where
-    # core I's kick_p meets the kick bus and the other three the vss bus.
-    netdev capk $side $core xkick_n $map bup
-    netdev capk $side $core xkick_p $map bup
+    dummy load $side $model $w $sl
 }
 
 # ---------------------------------------------------------------- bank
@@ -231,12 +216,12 @@ proc draw_bank {side} {
     set map $trimmap($side)
     # switches and NAND nfets
     foreach bit {0 1 2 3 4} {
-        netdev nmos $side $trim xswitch$bit $map
-        netdev nmos $side $trim xnand_na$bit $map
-        netdev nmos $side $trim xnand_nb$bit $map
+        netdev nmosb $side $trim xswitch$bit $map
+        netdev nmosb $side $trim xnand_na$bit $map
+        netdev nmosb $side $trim xnand_nb$bit $map
     }
     lassign [dict get $trim xnand_na0] nets model par
-    dummy nmos $side $model [dict get $par w] [dict get $par l]
+    dummy nmosb $side $model [dict get $par w] [dict get $par l]
     # NAND pfets, the last one ties the well to vdd
     foreach bit {0 1 2 3 4} {
         netdev pmos $side $trim xnand_pa$bit $map
@@ -250,18 +235,6 @@ proc draw_bank {side} {
         netdev res $side $trim xbias_b$bit $map
     }
     draw_divider $side
-    # units: bits 0 to 2 in one row, bit 3 in one, bit 4 in two, each row
-    # with dummy units at its ends
-    lassign [dict get $trim xcap_p0_0] nets model par
-    set w [dict get $par w]; set l [dict get $par l]
-    # In the shared rows the s_n units stand nearer the axis, so that the
-    # s_n bus below the row ends where they do.
-    foreach {row bits pns} {capt0 {0 1 2} {n p} capt3 3 {n p} capt4p 4 p capt4n 4 n} {
-        dummy $row $side $model $w $l
-        foreach pn $pns { foreach bit $bits { for {set i 0} {$i < (1 << $bit)} {incr i} {
-            netdev $row $side $trim xcap_${pn}${bit}_$i $map } } }
-        dummy $row $side $model $w $l
-    }
 }
 
 # Plate-bias divider: its units, in the netlist's order, at the end of the
@@ -272,32 +245,166 @@ proc draw_divider {side} {
     gap res $side 2.0
     foreach name [lsort -dictionary [dict keys $trim xdivider*]] {
         set model [lindex [dict get $trim $name] 1]
-        netdev [expr {[string match *fet* $model] ? "nmos" : "res"}] $side $trim $name $trimmap($side)
+        netdev [expr {[string match *fet* $model] ? "nmosb" : "res"}] $side $trim $name $trimmap($side)
     }
 }
 
-# ---------------------------------------------------------------- coupling
-# On the axis: the crossed paths left of it, the direct ones right, each
-# side's two paths interleaved p n n p, so that both timing nodes and both
-# drains see the same spans. Each timing node meets its coupling units on
-# its own side, below the row, and the drains cross the axis above it.
-proc draw_couple {} {
-    global couple
-    set map {i_p i_p i_n i_n q_p q_p q_n q_n si_p si_p si_n si_n sq_p sq_p sq_n sq_n}
-    lassign [dict get $couple xdirect_p0] nets model par
-    foreach {side a b} {I crossed_n crossed_p Q direct_p direct_n} {
-        for {set i 0} {$i < 9} {incr i} {
-            foreach path [expr {$i % 2 ? [list $b $a] : [list $a $b]}] {
-                netdev capx $side $couple x${path}$i $map tup } }
-        dummy capx $side $model [dict get $par w] [dict get $par l]
+# ---------------------------------------------------------------- MIM block
+# A column is {strap SEGMENTS}: the top-plate net and, from the bottom up,
+# runs of units {net count dir} on one bottom-plate net. A run with dir up
+# leaves the block at its top on the pad line; runs with dir down leave at
+# its bottom, the lowest on the pad line and the others on bypass tracks
+# beside it.
+# The pitches keep every MIM layer 1.34 um from the neighbouring bottom plates
+# (capm.11), since the cap sits off-centre in its plate.
+set colpitch 5.8
+set rowpitch 4.3
+set runs_max 3
+
+proc unitsof {devs pattern} {
+    return [lsort -dictionary [dict keys $devs $pattern]]
+}
+proc column_free {column rows} {
+    set used 0
+    foreach run [lindex $column 1] { incr used [lindex $run 1] }
+    return [expr {$rows - $used}]
+}
+# Pack the down runs, largest first, then fill the free tops with the up
+# runs. Every unit of one half shares its top-plate net.
+proc pack_half {strap downs ups rows} {
+    global runs_max
+    set columns {}
+    foreach run [lsort -integer -decreasing -index 1 $downs] {
+        lassign $run net count
+        while {$count >= $rows} { lappend columns [list $strap [list [list $net $rows down]]]; incr count -$rows }
+        if {!$count} continue
+        set placed 0
+        for {set c 0} {$c < [llength $columns]} {incr c} {
+            set column [lindex $columns $c]
+            if {[column_free $column $rows] >= $count && [llength [lindex $column 1]] < $runs_max} {
+                lset columns $c 1 [concat [lindex $column 1] [list [list $net $count down]]]
+                set placed 1; break
+            }
+        }
+        if {!$placed} { lappend columns [list $strap [list [list $net $count down]]] }
     }
+    foreach run $ups {
+        lassign $run net count
+        for {set c 0} {$c < [llength $columns] && $count} {incr c} {
+            set free [column_free [lindex $columns $c] $rows]
+            if {$free} {
+                set n [expr {min($free, $count)}]
+                lset columns $c 1 [concat [lindex $columns $c 1] [list [list $net $n up]]]
+                incr count -$n
+            }
+        }
+        while {$count} {
+            set n [expr {min($rows, $count)}]
+            lappend columns [list $strap [list [list $net $n up]]]
+            incr count -$n
+        }
+    }
+    return $columns
 }
 
-foreach side {I Q} { draw_core $side; draw_bank $side }
-draw_couple
+proc draw_block {side} {
+    global core coremap trim trimmap couple couplemap devices colpitch rowpitch blockhh blocklines
+    # coupling paths on the axis, the path that quadrature pairs with the
+    # other side's innermost path innermost
+    set paths [expr {$side eq "I" ? {xcrossed_p xcrossed_n} : {xdirect_p xdirect_n}}]
+    set columns {}
+    set count 0
+    foreach path $paths {
+        set names [unitsof $couple ${path}*]
+        set count [expr {max($count, [llength $names])}]
+        lassign [mapnets $couple [lindex $names 0] $couplemap $side] top bottom
+        lappend columns [list $top [list [list $bottom [llength $names] up]]]
+    }
+    set rows [expr {max(8, $count)}]
+    set columns [linsert $columns end [list vss [list [list vss $rows down]]]]
+    # each timing node's half: bank units, kick unit and the timing units
+    # whose top plate it is
+    foreach pn {p n} {
+        set downs {}; set ups {}
+        foreach bit {0 1 2 3 4} {
+            set names [unitsof $trim xcap_${pn}${bit}_*]
+            lappend downs [list [lindex [mapnets $trim [lindex $names 0] $trimmap($side) $side] 1] [llength $names]]
+        }
+        lappend downs [list [lindex [mapnets $core xkick_$pn $coremap($side) $side] 1] 1]
+        set strap [lindex [mapnets $core xkick_$pn $coremap($side) $side] 0]
+        set timing 0
+        foreach name [unitsof $core xtime_*] {
+            lassign [mapnets $core $name $coremap($side) $side] top bottom
+            if {$top eq $strap} { incr timing; set other $bottom }
+        }
+        lappend ups [list $other $timing]
+        set columns [concat $columns [pack_half $strap $downs $ups $rows]]
+    }
+    lappend columns [list vss [list [list vss $rows down]]]
+
+    # geometry: columns outward from the axis, rows from the bottom
+    set hh [expr {$rows * $rowpitch / 2.0 + 0.3}]
+    set blockhh $hh
+    set terms {}; set nets {}; set n 0
+    set x 0
+    lassign [devdef sky130_fd_pr__cap_mim_m3_1 2.75 2.75] gen params
+    foreach column $columns {
+        lassign $column strap segments
+        set bypass [expr {max(0, [llength [lsearch -all -index 2 $segments down]] - 1)}]
+        set uc [expr {$x + 2.455}]
+        set x [expr {$x + $colpitch + [lindex {0 0 0.15} $bypass]}]
+        set ylow ""; set row 0; set track 0
+        set used 0
+        foreach segment $segments { incr used [lindex $segment 1] }
+        foreach segment $segments {
+            lassign $segment net count dir
+            # up runs sit at the top of the column
+            if {$dir eq "up"} { set row [expr {$rows - $count}] }
+            set ys {}
+            for {set i 0} {$i < $count} {incr i} {
+                set dy [expr {-$rows * $rowpitch / 2.0 + ($row + 0.5) * $rowpitch}]
+                lappend devices [list block $side $gen $params $uc 0 {} {} {} $dy]
+                lappend ys $dy
+                incr row
+            }
+            if {$ylow eq ""} { set ylow [lindex $ys 0] }
+            set y1 [expr {[lindex $ys 0] - 1.515}]; set y2 [expr {[lindex $ys end] + 1.515}]
+            set px [expr {$uc + 2.045}]
+            if {$dir eq "up"} {
+                lappend blocklines [list $side metal4 [expr {$px - 0.24}] $y1 [expr {$px + 0.24}] $hh]
+                set lx $px
+            } elseif {$track == 0} {
+                lappend blocklines [list $side metal4 [expr {$px - 0.24}] -$hh [expr {$px + 0.24}] $y2]
+                set lx $px
+            } else {
+                set lx [expr {$px + 0.75 * $track}]
+                set y0 [lindex $ys 0]
+                lappend blocklines [list $side metal4 [expr {$px - 0.24}] $y1 [expr {$px + 0.24}] $y2]
+                lappend blocklines [list $side metal4 $px [expr {$y0 - 0.2}] [expr {$lx + 0.15}] [expr {$y0 + 0.2}]]
+                lappend blocklines [list $side metal4 [expr {$lx - 0.15}] -$hh [expr {$lx + 0.15}] [expr {$y0 + 0.2}]]
+            }
+            if {$dir eq "down"} { incr track }
+            lappend terms t$n [list $lx [expr {$dir eq "up" ? $hh : -$hh}] m4 $dir]
+            lappend nets t$n $net
+            incr n
+        }
+        # the strap: dummy columns tie theirs to vss below the block
+        set sx [expr {$uc - 0.73}]
+        set sdir [expr {$strap eq "vss" ? "down" : "up"}]
+        lappend blocklines [list $side metal4 [expr {$sx - 0.3}] [expr {$sdir eq "up" ? $ylow - 1.18 : -$hh}] \
+            [expr {$sx + 0.3}] [expr {$sdir eq "up" ? $hh : $ylow + ($used - 1) * $rowpitch + 1.18}]]
+        lappend terms t$n [list $sx [expr {$sdir eq "up" ? $hh : -$hh}] m4 $sdir]
+        lappend nets t$n $strap
+        incr n
+    }
+    lappend devices [list block $side "" {} 0 $hh $terms $nets {} 0]
+}
+
+set blocklines {}
+foreach side {I Q} { draw_core $side; draw_bank $side; draw_block $side }
 
 # ---------------------------------------------------------------- buses
-set rowstack {pmos res nmos capx capk capc capt0 capt3 capt4p capt4n}
+set rowstack {pmos res nmosb block nmos load}
 set spinew 0
 # world x of a device's local point
 proc wx {side uc lx} { return [expr {($side eq "I" ? -1 : 1) * ($uc + $lx)}] }
@@ -327,13 +434,7 @@ proc mirrornet {net} {
     if {[regexp {^([IQ])\.(.*)$} $net -> sd rest]} { set m "[expr {$sd eq "I" ? "Q" : "I"}].$rest" }
     return $m
 }
-# The coupling row pairs a bus with the one at its mirror position, which
-# is not its mirror net: the crossed unit q_p to si_n faces the direct unit
-# i_p to sq_p.
-proc pairnet {row net} {
-    if {$row ne "capx"} { return [mirrornet $net] }
-    return [string map {i_p q_n q_n i_p i_n q_p q_p i_n si_n sq_n sq_n si_n si_p sq_p sq_p si_p} $net]
-}
+proc pairnet {row net} { return [mirrornet $net] }
 proc quiet {net} { return [regexp {^s?[iq]_[pn]$} $net] }
 # nets with more than one bus get a spine on the axis
 set spines {}
@@ -371,6 +472,7 @@ set off [expr {$half + 2.0}]
 set moved {}
 foreach d $devices { lset d 4 [expr {[lindex $d 4] + $off}]; lappend moved $d }
 set devices $moved
+foreach d $devices { if {[lindex $d 0] eq "block" && [lindex $d 2] eq ""} { set blockuc([lindex $d 1]) [lindex $d 4] } }
 measure_spans
 foreach k [array names span] {
     set net [lindex [split $k ,] 2]
@@ -443,12 +545,14 @@ cellname create bq_quad
 load bq_quad
 box values 0 0 0 0
 foreach d $devices {
-    lassign $d row side gen params uc hh terms nets extra
-    set cell [celldef $gen $params]
-    set x [wx $side $uc 0]; set y $rowy($row)
-    box values [u $x] [u $y] [u $x] [u $y]
-    if {$side eq "I"} { getcell $cell h child 0 0 parent [u $x] [u $y]
-    } else {            getcell $cell child 0 0 parent [u $x] [u $y] }
+    lassign $d row side gen params uc hh terms nets extra dy
+    set x [wx $side $uc 0]; set y [expr {$rowy($row) + $dy}]
+    if {$gen ne ""} {
+        set cell [celldef $gen $params]
+        box values [u $x] [u $y] [u $x] [u $y]
+        if {$side eq "I"} { getcell $cell h child 0 0 parent [u $x] [u $y]
+        } else {            getcell $cell child 0 0 parent [u $x] [u $y] }
+    }
     # stubs
     foreach {t net} $nets {
         lassign [dict get $terms $t] lx ly layer dir
@@ -491,6 +595,12 @@ foreach d $devices {
             [wx $side $uc [expr {$l / 2.0 + 0.715}]] [expr {$y + 0.1}]
     }
 }
+# lines of the MIM blocks
+foreach line $blocklines {
+    lassign $line side layer x1 y1 x2 y2
+    rect $layer [wx $side $blockuc($side) $x1] [expr {$rowy(block) + $y1}] \
+        [wx $side $blockuc($side) $x2] [expr {$rowy(block) + $y2}]
+}
 # buses and spines
 foreach k [array names span] {
     lassign [split $k ,] row dir net
@@ -518,7 +628,6 @@ foreach net {i_p i_n q_p q_n kick trim4 trim3 trim2 trim1 trim0 en vbn vdd vss} 
 }
 
 foreach row $rowstack { puts "row $row y [format %.2f $rowy($row)] tracks down $ntracks($row,down) up $ntracks($row,up)" }
-foreach k [lsort [array names track capk,up,*]] { puts "track $k $track($k) span $span($k)" }
 set same 0; set differ {}
 foreach k [array names track] {
     lassign [split $k ,] row dir net
