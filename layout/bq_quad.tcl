@@ -63,9 +63,13 @@ proc devdef {model w l} {
         *nfet_01v8 - *pfet_01v8 {
             set sx [expr {$l / 2.0 + 0.145}]
             set gy [expr {$w / 2.0 + ([string match *pfet* $model] ? 0.32 : 0.275)}]
+            # drain and source vias sit at the strip ends nearest their
+            # buses, so that the two stubs of a finger run side by side for
+            # as short a length as possible
+            set sy [expr {-max(0.0, $w / 2.0 - 0.25)}]
             return [list $model [list w $w l $l nf 1] [expr {$l / 2.0 + 0.715}] \
                 [expr {$w / 2.0 + 0.9}] \
-                [list d [list $sx 0 m1 down] g [list 0 $gy m1 up] s [list -$sx 0 m1 down]]]
+                [list d [list $sx $sy m1 down] g [list 0 $gy m1 up] s [list -$sx $sy m1 down]]]
         }
         *res_generic_po {
             set hy [expr {$l / 2.0 + 1.075}]
