@@ -182,3 +182,25 @@ unless the entry names one.
        leaves fewer.
      - Not fixed. The crossing is listed in ``signoff/pending`` with the
        codes that were measured (``runs/crossings``).
+   * - 21
+     - The first MIM block of bq_quad, at 5.0 um by 3.7 um unit pitch,
+       failed DRC with capm.11, met3.3d and m4.2 errors.
+     - The MIM cap sits off-centre in its bottom plate, so at that pitch
+       the next unit's plate came 0.59 um from it against 1.34 um. The
+       bypass stubs below the block ended 0.26 um from the pad line
+       beside them.
+     - The block is drawn at 5.8 um by 4.3 um, and a bypass track stands
+       0.75 um from the pad line.
+   * - 22
+     - The block drawing of bq_quad runs at 379 MHz at tt and code 13 in
+       the ``quad`` bench, where the schematic without wire loads runs at
+       511 MHz (``runs/layout``).
+     - The timing nodes fell to 120 to 123 fF in total and 26 to 29 fF to
+       vss, but the pair row still puts 10 to 13 fF between each timing
+       node and its own core's drains and 14.4 fF between the drains. The
+       drain and source stubs of each finger run side by side to their
+       buses, and the gate stub cannot share their direction in metal2 at
+       the generator's contact positions.
+     - Partly fixed. The drain and source vias moved to the strip ends
+       nearest their buses, which took about 2 fF off each of those
+       pairs. The drains still carry 70 to 72 fF.
