@@ -58,9 +58,10 @@ proc read_subckt {file cell} {
 # ---------------------------------------------------------------- devices
 # Each kind: generator, parameters, half width, half height, terminals.
 # A terminal is {local_x local_y layer dir}: layer m1 or m4, dir up or down.
-proc devdef {model w l} {
+proc devdef {model w l {style {}}} {
     switch -glob $model {
         *nfet_01v8 - *pfet_01v8 {
+            if {"pair" in $style} { return [pairdef $model $w $l] }
             set sx [expr {$l / 2.0 + 0.145}]
             set gy [expr {$w / 2.0 + ([string match *pfet* $model] ? 0.32 : 0.275)}]
             # drain and source vias sit at the strip ends nearest their
@@ -90,10 +91,24 @@ proc devdef {model w l} {
     error "no drawing for $model"
 }
 
+# Pair finger: the drain strip carries metal1 at its top end only and the
+# source strip at its bottom end only, so that the two strips do not face
+# each other in metal1, and the drain leaves upwards and the source
+# downwards. The gate contacts carry li only; the gate lines of the row
+# add the contact that each finger uses.
+proc pairdef {model w l} {
+    set sx [expr {$l / 2.0 + 0.145}]
+    set sy [expr {$w / 2.0 - 0.25}]
+    set gy [expr {$w / 2.0 + 0.275}]
+    return [list $model [list w $w l $l nf 1 viadrn -1 viasrc +1 viagate 0] [expr {$l / 2.0 + 0.715}] \
+        [expr {$w / 2.0 + 0.9}] \
+        [list d [list -$sx $sy m1 up] g [list 0 $gy m1 up] s [list $sx -$sy m1 down]]]
+}
+
 set made [dict create]
 proc celldef {gen params} {
     global made
-    set name [string map {sky130_fd_pr__ "" . p} "${gen}_[join [dict values $params] _]"]
+    set name [string map {sky130_fd_pr__ "" . p - m + ""} "${gen}_[join [dict values $params] _]"]
     if {[dict exists $made $name]} { return $name }
     set p [dict merge [sky130::${gen}_defaults] $params]
     catch {set p [sky130::${gen}_check $p]}
@@ -116,7 +131,12 @@ set devices {}
 proc put {row side model w l nets {extra {}}} {
     global cursor rows devices lastkey
     set w [expr {double($w)}]; set l [expr {double($l)}]
-    lassign [devdef $model $w $l] gen params hw hh terms
+    lassign [devdef $model $w $l $extra] gen params hw hh terms
+    # a pair finger's gate joins a gate line of the row instead of a bus
+    if {"top" in $extra || "bottom" in $extra} {
+        lappend extra [dict get $nets g]
+        set nets [dict remove $nets g]
+    }
     if {![info exists cursor($row,$side)]} { set cursor($row,$side) 0; set lastkey($row,$side) "" }
     if {[lsearch $rows $row] < 0} { lappend rows $row }
     set key "$gen $params"
@@ -149,9 +169,9 @@ proc netdev {row side devs name map {extra {}}} {
         *res* { put $row $side $model $w $l [list a [lindex $m 0] b [lindex $m 1]] $extra }
     }
 }
-proc dummy {row side model w l} {
+proc dummy {row side model w l {style {}}} {
     switch -glob $model {
-        *fet* { put $row $side $model $w $l {d vss g vss s vss} tie }
+        *fet* { put $row $side $model $w $l {d vss g vss s vss} [concat $style tie] }
         *res* { put $row $side $model $w $l {a vss b vss} }
     }
 }
@@ -174,7 +194,7 @@ proc draw_core {side} {
     # pair: fingers of pair_p and pair_n interdigitated, dummies at the ends
     lassign [dict get $core xpair_p] nets model par
     set fw [expr {double([dict get $par w]) / [dict get $par nf]}]; set fl [dict get $par l]
-    dummy nmos $side $model $fw $fl
+    dummy nmos $side $model $fw $fl pair
     set one [dict create]
     foreach n {xpair_p xpair_n} {
         lassign [dict get $core $n] nets model par
@@ -183,10 +203,10 @@ proc draw_core {side} {
     for {set f 0} {$f < [dict get $par nf]} {incr f} {
         foreach n {xpair_p xpair_n} {
             dict set core ${n}_f [list [dict get $one $n nets] [dict get $one $n model] [dict get $one $n par]]
-            netdev nmos $side $core ${n}_f $map
+            netdev nmos $side $core ${n}_f $map [list pair [expr {$n eq "xpair_p" ? "top" : "bottom"}]]
         }
     }
-    dummy nmos $side $model $fw $fl
+    dummy nmos $side $model $fw $fl pair
     # tails, each in its fingers, p n n p
     lassign [dict get $core xtail_p] nets model par
     set tw [expr {double([dict get $par w]) / [dict get $par nf]}]; set tl [dict get $par l]
@@ -566,7 +586,10 @@ foreach d $devices {
         set e [expr {$by > $sy ? 0.16 : -0.16}]
         set e2 [expr {$by > $sy ? 0.21 : -0.21}]
         if {$layer eq "m1"} {
-            if {$t eq "g"} {
+            if {$t eq "g" && "pair" in $extra} {
+                rect mcon [expr {$sx - 0.085}] [expr {$sy - 0.085}] [expr {$sx + 0.085}] [expr {$sy + 0.085}]
+                rect metal1 [expr {$sx - 0.25}] [expr {$sy - 0.13}] [expr {$sx + 0.25}] [expr {$sy + 0.13}]
+            } elseif {$t eq "g"} {
                 # both gate contacts get a metal1 pad, for area and enclosure
                 rect metal1 [expr {$sx - 0.25}] [expr {$sy - 0.13}] [expr {$sx + 0.25}] [expr {$sy + 0.13}]
                 rect metal1 [expr {$sx - 0.25}] [expr {$y - $ly - 0.13}] [expr {$sx + 0.25}] [expr {$y - $ly + 0.13}]
@@ -581,24 +604,61 @@ foreach d $devices {
         }
     }
     # source and drain on one bus: bridge their via pads
-    if {[dict exists $nets d] && [dict get $nets d] eq [dict get $nets s]} {
+    if {[dict exists $nets d] && [dict get $nets d] eq [dict get $nets s] && "pair" ni $extra} {
         set by [busy $row down $track($row,down,[dict get $nets d])]
         set sdx [expr {[dict get $params l] / 2.0 + 0.145}]
         rect metal2 [wx $side $uc -$sdx] [expr {$by - 0.21}] [wx $side $uc $sdx] [expr {$by + 0.21}]
     }
     # a dummy nfet ties its source strip to its guard ring, in li
-    if {$extra eq "tie"} {
+    if {"tie" in $extra} {
         set l [dict get $params l]
         rect locali [wx $side $uc [expr {-$l / 2.0 - 0.145}]] [expr {$y - 0.1}] \
             [wx $side $uc [expr {-$l / 2.0 - 0.715}]] [expr {$y + 0.1}]
     }
     # the well tie: the outer ring side of the last pfet, to its source strip
-    if {$extra eq "welltie"} {
+    if {"welltie" in $extra} {
         set l [dict get $params l]
         rect locali [wx $side $uc [expr {$l / 2.0 + 0.145}]] [expr {$y - 0.1}] \
             [wx $side $uc [expr {$l / 2.0 + 0.715}]] [expr {$y + 0.1}]
     }
 }
+# gate lines of the pair rows
+foreach d $devices {
+    lassign $d row side gen params uc hh terms nets extra
+    if {"pair" ni $extra || $gen eq ""} continue
+    set y $rowy($row)
+    set gatey [lindex [dict get $terms g] 1]
+    lassign [dict get $terms d] dx dy
+    if {"top" in $extra} { lappend gates($side,top) [wx $side $uc 0] [lindex $extra end]
+    } elseif {"bottom" in $extra} { lappend gates($side,bottom) [wx $side $uc 0] [lindex $extra end] }
+    if {[dict exists $nets d]} { lappend drainpads($side) [wx $side $uc $dx] [expr {$y + $dy}] [dict get $nets d] }
+}
+foreach key [array names gates] {
+    lassign [split $key ,] side pos
+    set gy [expr {$rowy(nmos) + ($pos eq "top" ? 1 : -1) * $gatey}]
+    set xs {}
+    foreach {x net} $gates($key) {
+        rect mcon [expr {$x - 0.085}] [expr {$gy - 0.085}] [expr {$x + 0.085}] [expr {$gy + 0.085}]
+        lappend xs $x
+    }
+    # the top line meets the drain pads of its own net; the bottom line
+    # runs to its net's spine on the axis
+    if {$pos eq "top"} {
+        foreach {x y dnet} $drainpads($side) {
+            if {$dnet ne $net} continue
+            rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $gy
+            lappend xs $x
+        }
+    } else {
+        set x $spinex($net)
+        rect via1 [expr {$x - 0.13}] [expr {$gy - 0.13}] [expr {$x + 0.13}] [expr {$gy + 0.13}]
+        rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.16}] [expr {$x + 0.13}] [expr {$gy + 0.16}]
+        lappend xs [expr {$x + ($x > 0 ? 0.1 : -0.1)}]
+    }
+    set xs [lsort -real $xs]
+    rect metal1 [expr {[lindex $xs 0] - 0.25}] [expr {$gy - 0.13}] [expr {[lindex $xs end] + 0.25}] [expr {$gy + 0.13}]
+}
+
 # lines of the MIM blocks
 foreach line $blocklines {
     lassign $line side layer x1 y1 x2 y2
