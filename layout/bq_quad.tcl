@@ -219,13 +219,14 @@ proc draw_core {side} {
     dummy nmos $side $model $tw $tl
     # loads: each in four series segments, interleaved, dummies at the ends.
     # The drain and vdd ends of each chain sit at the bottom of the row,
-    # next to the pair, so that the drain stub is short.
+    # next to the pair, so that the drain stub is short, and the drain end
+    # is the segment nearest the axis, so that the drain bus is short too.
     lassign [dict get $core xload_p] nets model par
     set w [dict get $par w]; set sl [expr {[dict get $par l] / 4.0}]
     dummy load $side $model $w $sl
     foreach k {1 2 3 4} {
         foreach n {p n} {
-            set chain [list vdd "$side.load${n}_1" "$side.load${n}_2" "$side.load${n}_3" [dict get $map d_$n]]
+            set chain [list [dict get $map d_$n] "$side.load${n}_3" "$side.load${n}_2" "$side.load${n}_1" vdd]
             set lower [lindex $chain [expr {$k - 1}]]; set upper [lindex $chain $k]
             if {$k % 2} { put load $side $model $w $sl [list a $upper b $lower]
             } else {      put load $side $model $w $sl [list a $lower b $upper] }
