@@ -204,3 +204,14 @@ unless the entry names one.
      - Partly fixed. The drain and source vias moved to the strip ends
        nearest their buses, which took about 2 fF off each of those
        pairs. The drains still carry 70 to 72 fF.
+   * - 23
+     - The first drawing of the bq_quad pair row with gate lines failed
+       DRC with via.5a at the end of each bottom gate line.
+     - The bottom gate line of xpair_n drops onto the drain spine through
+       a via1 at its end, and the 0.26 um metal1 line enclosed that via
+       by 0.055 um on its long edges, against 0.085 um on two adjacent
+       edges.
+     - A 0.32 um metal1 pad is drawn under that via, as under the stub
+       vias. The reworked row cut the drains to 47 to 50 fF, a timing
+       node to its own drain to 3.6 fF at most and drain to drain to
+       9.8 fF (``runs/layout``).

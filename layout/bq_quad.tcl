@@ -15,9 +15,12 @@
 # upwards, plates and kick units downwards, so the timing-node buses sit
 # between the block and the pair. Every other terminal drops a straight
 # stub onto a metal3 bus of its net beside its row, and nets with buses
-# in more than one row are joined by metal2 spines on the axis. Device
-# sizes and unit counts are read from circuit/*.spice; a multi-finger
-# transistor is drawn as nf single-finger devices of w/nf in parallel.
+# in more than one row are joined by metal2 spines on the axis. In the
+# pair row the drains leave upwards and the sources downwards, and the
+# gates of each pair device join on a metal1 line across the row (xpair_p
+# at the top, xpair_n at the bottom). Device sizes and unit counts are
+# read from circuit/*.spice; a multi-finger transistor is drawn as nf
+# single-finger devices of w/nf in parallel.
 
 snap internal
 set U 200                  ;# internal units per um
