@@ -135,11 +135,14 @@ proc put {row side model w l nets {extra {}}} {
     global cursor rows devices lastkey
     set w [expr {double($w)}]; set l [expr {double($l)}]
     lassign [devdef $model $w $l $extra] gen params hw hh terms
-    # a pair finger's gate joins a gate line of the row instead of a bus
+    # a pair finger's gate joins a gate line of the row instead of a bus,
+    # and so does the drain of a finger whose drain net is the top line's
     if {"top" in $extra || "bottom" in $extra} {
         lappend extra [dict get $nets g]
         set nets [dict remove $nets g]
     }
+    if {"online" in $extra} { set nets [dict remove $nets d] }
+    if {"pair" in $extra && "tie" in $extra} { set nets [dict remove $nets g] }
     if {![info exists cursor($row,$side)]} { set cursor($row,$side) 0; set lastkey($row,$side) "" }
     if {[lsearch $rows $row] < 0} { lappend rows $row }
     set key "$gen $params"
@@ -206,7 +209,7 @@ proc draw_core {side} {
     for {set f 0} {$f < [dict get $par nf]} {incr f} {
         foreach n {xpair_p xpair_n} {
             dict set core ${n}_f [list [dict get $one $n nets] [dict get $one $n model] [dict get $one $n par]]
-            netdev nmos $side $core ${n}_f $map [list pair [expr {$n eq "xpair_p" ? "top" : "bottom"}]]
+            netdev nmos $side $core ${n}_f $map [expr {$n eq "xpair_p" ? {pair top} : {pair bottom online}}]
         }
     }
     dummy nmos $side $model $fw $fl pair
@@ -590,10 +593,7 @@ foreach d $devices {
         set e [expr {$by > $sy ? 0.16 : -0.16}]
         set e2 [expr {$by > $sy ? 0.21 : -0.21}]
         if {$layer eq "m1"} {
-            if {$t eq "g" && "pair" in $extra} {
-                rect mcon [expr {$sx - 0.085}] [expr {$sy - 0.085}] [expr {$sx + 0.085}] [expr {$sy + 0.085}]
-                rect metal1 [expr {$sx - 0.25}] [expr {$sy - 0.13}] [expr {$sx + 0.25}] [expr {$sy + 0.13}]
-            } elseif {$t eq "g"} {
+            if {$t eq "g"} {
                 # both gate contacts get a metal1 pad, for area and enclosure
                 rect metal1 [expr {$sx - 0.25}] [expr {$sy - 0.13}] [expr {$sx + 0.25}] [expr {$sy + 0.13}]
                 rect metal1 [expr {$sx - 0.25}] [expr {$y - $ly - 0.13}] [expr {$sx + 0.25}] [expr {$y - $ly + 0.13}]
@@ -619,6 +619,12 @@ foreach d $devices {
         rect locali [wx $side $uc [expr {-$l / 2.0 - 0.145}]] [expr {$y - 0.1}] \
             [wx $side $uc [expr {-$l / 2.0 - 0.715}]] [expr {$y + 0.1}]
     }
+    # a pair dummy ties its gate to the top side of its guard ring, in li,
+    # to keep the gate lines clear
+    if {"tie" in $extra && "pair" in $extra} {
+        set gy [lindex [dict get $terms g] 1]
+        rect locali [wx $side $uc -0.085] [expr {$y + $gy}] [wx $side $uc 0.085] [expr {$y + $hh - 0.1}]
+    }
     # the well tie: the outer ring side of the last pfet, to its source strip
     if {"welltie" in $extra} {
         set l [dict get $params l]
@@ -635,7 +641,7 @@ foreach d $devices {
     lassign [dict get $terms d] dx dy
     if {"top" in $extra} { lappend gates($side,top) [wx $side $uc 0] [lindex $extra end]
     } elseif {"bottom" in $extra} { lappend gates($side,bottom) [wx $side $uc 0] [lindex $extra end] }
-    if {[dict exists $nets d]} { lappend drainpads($side) [wx $side $uc $dx] [expr {$y + $dy}] [dict get $nets d] }
+    if {"online" in $extra} { lappend drainpads($side) [wx $side $uc $dx] [expr {$y + $dy}] }
 }
 foreach key [array names gates] {
     lassign [split $key ,] side pos
@@ -645,20 +651,18 @@ foreach key [array names gates] {
         rect mcon [expr {$x - 0.085}] [expr {$gy - 0.085}] [expr {$x + 0.085}] [expr {$gy + 0.085}]
         lappend xs $x
     }
-    # the top line meets the drain pads of its own net; the bottom line
-    # runs to its net's spine on the axis
+    # the top line also joins the drains of its own net, which take no
+    # stub; each line runs to its net's spine on the axis
     if {$pos eq "top"} {
-        foreach {x y dnet} $drainpads($side) {
-            if {$dnet ne $net} continue
+        foreach {x y} $drainpads($side) {
             rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $gy
             lappend xs $x
         }
-    } else {
-        set x $spinex($net)
-        rect via1 [expr {$x - 0.13}] [expr {$gy - 0.13}] [expr {$x + 0.13}] [expr {$gy + 0.13}]
-        rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.16}] [expr {$x + 0.13}] [expr {$gy + 0.16}]
-        lappend xs [expr {$x + ($x > 0 ? 0.1 : -0.1)}]
     }
+    set x $spinex($net)
+    rect via1 [expr {$x - 0.13}] [expr {$gy - 0.13}] [expr {$x + 0.13}] [expr {$gy + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.16}] [expr {$x + 0.13}] [expr {$gy + 0.16}]
+    lappend xs [expr {$x + ($x > 0 ? 0.1 : -0.1)}]
     set xs [lsort -real $xs]
     rect metal1 [expr {[lindex $xs 0] - 0.25}] [expr {$gy - 0.13}] [expr {[lindex $xs end] + 0.25}] [expr {$gy + 0.13}]
 }
