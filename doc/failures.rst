@@ -212,6 +212,15 @@ unless the entry names one.
        by 0.055 um on its long edges, against 0.085 um on two adjacent
        edges.
      - A 0.32 um metal1 pad is drawn under that via, as under the stub
-       vias. The reworked row cut the drains to 47 to 50 fF, a timing
-       node to its own drain to 3.6 fF at most and drain to drain to
-       9.8 fF (``runs/layout``).
+       vias.
+   * - 24
+     - When the top gate line of the pair row first took the xpair_n
+       drains and ran to the spine, DRC failed with li.3 and li.c2 and
+       LVS found four floating dummy gates.
+     - The pair dummies lost their metal1 gate pads so that the lines
+       could pass them, and their gates were tied by li to the guard
+       ring. That li stopped 0.025 um short of the ring.
+     - The li tie now runs 0.1 um into the ring. The drains carry 42 to
+       47 fF, a timing node carries 3.6 fF at most to its own core's
+       drains and the drains carry 6.5 fF to each other
+       (``runs/layout``).

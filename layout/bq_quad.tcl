@@ -18,9 +18,10 @@
 # in more than one row are joined by metal2 spines on the axis. In the
 # pair row the drains leave upwards and the sources downwards, and the
 # gates of each pair device join on a metal1 line across the row (xpair_p
-# at the top, xpair_n at the bottom). Device sizes and unit counts are
-# read from circuit/*.spice; a multi-finger transistor is drawn as nf
-# single-finger devices of w/nf in parallel.
+# at the top, xpair_n at the bottom) that runs to the drain spine of its
+# net. The top line also takes the xpair_n drains. Device sizes and unit
+# counts are read from circuit/*.spice; a multi-finger transistor is drawn
+# as nf single-finger devices of w/nf in parallel.
 
 snap internal
 set U 200                  ;# internal units per um
