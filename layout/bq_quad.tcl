@@ -6,14 +6,16 @@
 #
 # Core I lies left of the vertical axis and core Q is its mirror image on
 # the right. Each side stacks, from the bottom: the bank's NAND pfets, its
-# bias and divider resistors, its switch and NAND nfets, the MIM block,
-# the pair with its tails, and the loads. The MIM block holds every unit
-# cell of the side (coupling units nearest the axis, then the timing, kick
-# and bank units) in columns: a metal4 strap joins the top plates of a
+# divider resistors, its NAND nfets, the bank switches with their plate-bias
+# resistors, the MIM block, the pair with its tails, and the loads. The MIM
+# block holds every unit cell of the side (coupling units nearest the axis,
+# then the bank bit by bit, LSB first, with the kick and timing units in
+# the free places) in columns: a metal4 strap joins the top plates of a
 # column, and a metal4 line on the via3 pads joins the bottom plates of
 # each run of units on one net. Timing nodes and drains leave the block
 # upwards, plates and kick units downwards, so the timing-node buses sit
-# between the block and the pair. Every other terminal drops a straight
+# between the block and the pair, and each bit's plates meet its switch
+# on short lines just below the block. Every other terminal drops a straight
 # stub onto a metal3 bus of its net beside its row, and nets with buses
 # in more than one row are joined by metal2 spines on the axis. Device
 # sizes and unit counts are read from circuit/*.spice; a multi-finger
@@ -117,6 +119,14 @@ proc put {row side model w l nets {extra {}}} {
     global cursor rows devices lastkey
     set w [expr {double($w)}]; set l [expr {double($l)}]
     lassign [devdef $model $w $l] gen params hw hh terms
+    if {$extra eq "flip"} {
+        set flipped {}
+        foreach {t term} $terms {
+            lassign $term lx ly layer dir
+            lappend flipped $t [list $lx [expr {-$ly}] $layer [expr {$dir eq "up" ? "down" : "up"}]]
+        }
+        set terms $flipped
+    }
     if {![info exists cursor($row,$side)]} { set cursor($row,$side) 0; set lastkey($row,$side) "" }
     if {[lsearch $rows $row] < 0} { lappend rows $row }
     set key "$gen $params"
@@ -218,9 +228,8 @@ proc draw_core {side} {
 proc draw_bank {side} {
     global trim trimmap
     set map $trimmap($side)
-    # switches and NAND nfets
+    # NAND nfets
     foreach bit {0 1 2 3 4} {
-        netdev nmosb $side $trim xswitch$bit $map
         netdev nmosb $side $trim xnand_na$bit $map
         netdev nmosb $side $trim xnand_nb$bit $map
     }
@@ -233,20 +242,58 @@ proc draw_bank {side} {
     }
     lassign [dict get $trim xnand_pb4] nets model par
     put pmos $side $model [dict get $par w] [dict get $par l] {d vdd g vdd s vdd} welltie
-    # plate bias resistors
-    foreach bit {0 1 2 3 4} {
-        netdev res $side $trim xbias_a$bit $map
-        netdev res $side $trim xbias_b$bit $map
-    }
     draw_divider $side
+    draw_switches $side
+}
+
+# ---------------------------------------------------------------- switch row
+# Each bit's switch fingers and its two plate-bias resistors stand right
+# under the bit's MIM columns, flipped so that the plate terminals point up
+# and land on the plate lines below the block.
+proc switch_group {bit} {
+    global trim
+    set group {}
+    foreach name [list xbias_a$bit xswitch$bit xbias_b$bit] {
+        lassign [dict get $trim $name] nets model par
+        set nf [expr {[dict exists $par nf] ? [dict get $par nf] : 1}]
+        for {set f 0} {$f < $nf} {incr f} {
+            lappend group [list $name $model [expr {double([dict get $par w]) / $nf}] [dict get $par l]]
+        }
+    }
+    return $group
+}
+proc group_width {bit} {
+    set width 0; set last ""
+    foreach device [switch_group $bit] {
+        lassign $device name model w l
+        lassign [devdef $model $w $l] gen params hw
+        set key "$gen $params"
+        set width [expr {$width + 2 * $hw + ($last eq "" || $last eq $key ? 0 : 2.0)}]
+        set last $key
+    }
+    return $width
+}
+proc draw_switches {side} {
+    global trim trimmap bankx cursor lastkey
+    foreach bit {0 1 2 3 4} {
+        set start [expr {$bankx($side,$bit) - [group_width $bit] / 2.0}]
+        if {[info exists cursor(switch,$side)]} {
+            set start [expr {max($start, $cursor(switch,$side) + 2.0)}]
+        }
+        set cursor(switch,$side) $start
+        set lastkey(switch,$side) ""
+        foreach name [list xbias_a$bit xswitch$bit xbias_b$bit] {
+            netdev switch $side $trim $name $trimmap($side) flip
+        }
+    }
 }
 
 # Plate-bias divider: its units, in the netlist's order, at the end of the
 # resistor row, kept apart so that it can be redrawn alone. A transistor
 # named xdivider* (a switch in its vss leg) goes to the end of the nfet row.
 proc draw_divider {side} {
-    global trim trimmap
-    gap res $side 2.0
+    global trim trimmap cursor
+    if {[info exists cursor(res,$side)]} { gap res $side 2.0 }
     foreach name [lsort -dictionary [dict keys $trim xdivider*]] {
         set model [lindex [dict get $trim $name] 1]
         netdev [expr {[string match *fet* $model] ? "nmosb" : "res"}] $side $trim $name $trimmap($side)
@@ -263,56 +310,12 @@ proc draw_divider {side} {
 # (capm.11), since the cap sits off-centre in its plate.
 set colpitch 5.8
 set rowpitch 4.3
-set runs_max 3
 
 proc unitsof {devs pattern} {
     return [lsort -dictionary [dict keys $devs $pattern]]
 }
-proc column_free {column rows} {
-    set used 0
-    foreach run [lindex $column 1] { incr used [lindex $run 1] }
-    return [expr {$rows - $used}]
-}
-# Pack the down runs, largest first, then fill the free tops with the up
-# runs. Every unit of one half shares its top-plate net.
-proc pack_half {strap downs ups rows} {
-    global runs_max
-    set columns {}
-    foreach run [lsort -integer -decreasing -index 1 $downs] {
-        lassign $run net count
-        while {$count >= $rows} { lappend columns [list $strap [list [list $net $rows down]]]; incr count -$rows }
-        if {!$count} continue
-        set placed 0
-        for {set c 0} {$c < [llength $columns]} {incr c} {
-            set column [lindex $columns $c]
-            if {[column_free $column $rows] >= $count && [llength [lindex $column 1]] < $runs_max} {
-                lset columns $c 1 [concat [lindex $column 1] [list [list $net $count down]]]
-                set placed 1; break
-            }
-        }
-        if {!$placed} { lappend columns [list $strap [list [list $net $count down]]] }
-    }
-    foreach run $ups {
-        lassign $run net count
-        for {set c 0} {$c < [llength $columns] && $count} {incr c} {
-            set free [column_free [lindex $columns $c] $rows]
-            if {$free} {
-                set n [expr {min($free, $count)}]
-                lset columns $c 1 [concat [lindex $columns $c 1] [list [list $net $n up]]]
-                incr count -$n
-            }
-        }
-        while {$count} {
-            set n [expr {min($rows, $count)}]
-            lappend columns [list $strap [list [list $net $n up]]]
-            incr count -$n
-        }
-    }
-    return $columns
-}
-
 proc draw_block {side} {
-    global core coremap trim trimmap couple couplemap devices colpitch rowpitch blockhh blocklines
+    global core coremap trim trimmap couple couplemap devices colpitch rowpitch blockhh blocklines bankx
     # coupling paths on the axis, the path that quadrature pairs with the
     # other side's innermost path innermost
     set paths [expr {$side eq "I" ? {xcrossed_p xcrossed_n} : {xdirect_p xdirect_n}}]
@@ -326,23 +329,41 @@ proc draw_block {side} {
     }
     set rows [expr {max(8, $count)}]
     set columns [linsert $columns end [list vss [list [list vss $rows down]]]]
-    # each timing node's half: bank units, kick unit and the timing units
-    # whose top plate it is
+    # bank: each bit's s_p columns and then its s_n columns, the LSB nearest
+    # the axis, so that both plates of a bit leave the block side by side
+    # above the bit's switch. A bit that does not fill a column shares it
+    # with timing units on top, and the kick unit stands on the LSB.
     foreach pn {p n} {
-        set downs {}; set ups {}
-        foreach bit {0 1 2 3 4} {
-            set names [unitsof $trim xcap_${pn}${bit}_*]
-            lappend downs [list [lindex [mapnets $trim [lindex $names 0] $trimmap($side) $side] 1] [llength $names]]
-        }
-        lappend downs [list [lindex [mapnets $core xkick_$pn $coremap($side) $side] 1] 1]
-        set strap [lindex [mapnets $core xkick_$pn $coremap($side) $side] 0]
-        set timing 0
+        set node($pn) [lindex [mapnets $core xkick_$pn $coremap($side) $side] 0]
+        set kick($pn) [lindex [mapnets $core xkick_$pn $coremap($side) $side] 1]
+        set timing($pn) 0
         foreach name [unitsof $core xtime_*] {
             lassign [mapnets $core $name $coremap($side) $side] top bottom
-            if {$top eq $strap} { incr timing; set other $bottom }
+            if {$top eq $node($pn)} { incr timing($pn); set other($pn) $bottom }
         }
-        lappend ups [list $other $timing]
-        set columns [concat $columns [pack_half $strap $downs $ups $rows]]
+        for {set bit 4} {$bit >= 0} {incr bit -1} {
+            set names [unitsof $trim xcap_${pn}${bit}_*]
+            set plate [lindex [mapnets $trim [lindex $names 0] $trimmap($side) $side] 1]
+            set count [llength $names]
+            set cols {}
+            while {$count >= $rows} { lappend cols [list [list $plate $rows down]]; incr count -$rows }
+            if {$count} {
+                set segments [list [list $plate $count down]]
+                if {$bit == 0} { lappend segments [list $kick($pn) 1 down]; incr count }
+                set free [expr {min($rows - $count, $timing($pn))}]
+                if {$free} { lappend segments [list $other($pn) $free up]; incr timing($pn) -$free }
+                lappend cols $segments
+            }
+            set half($pn,$bit) $cols
+        }
+        if {$timing($pn)} { lappend half($pn,0) [list [list $other($pn) $timing($pn) up]] }
+    }
+    foreach bit {0 1 2 3 4} {
+        set group {}
+        foreach pn {p n} { foreach segments $half($pn,$bit) { lappend group [list $node($pn) $segments] } }
+        set spare [expr {max(0.0, [group_width $bit] + 2.0 - [llength $group] * $colpitch) / 2.0}]
+        lappend columns [list gap $spare] [list mark $bit [expr {[llength $group] * $colpitch / 2.0}]]
+        set columns [concat $columns $group [list [list gap $spare]]]
     }
     lappend columns [list vss [list [list vss $rows down]]]
 
@@ -354,6 +375,8 @@ proc draw_block {side} {
     lassign [devdef sky130_fd_pr__cap_mim_m3_1 2.75 2.75] gen params
     foreach column $columns {
         lassign $column strap segments
+        if {$strap eq "gap"} { set x [expr {$x + $segments}]; continue }
+        if {$strap eq "mark"} { set bankx($side,$segments) [expr {$x + [lindex $column 2]}]; continue }
         set bypass [expr {max(0, [llength [lsearch -all -index 2 $segments down]] - 1)}]
         set uc [expr {$x + 2.455}]
         set x [expr {$x + $colpitch + [lindex {0 0 0.15} $bypass]}]
@@ -405,14 +428,16 @@ proc draw_block {side} {
 }
 
 set blocklines {}
-foreach side {I Q} { draw_core $side; draw_bank $side; draw_block $side }
+foreach side {I Q} { draw_core $side; draw_block $side; draw_bank $side }
 
 # ---------------------------------------------------------------- buses
-set rowstack {pmos res nmosb block nmos load}
+set rowstack {pmos res nmosb switch block nmos load}
 set spinew 0
 # world x of a device's local point
 proc wx {side uc lx} { return [expr {($side eq "I" ? -1 : 1) * ($uc + $lx)}] }
 
+# The switch row's plate terminals land on the plate lines under the block.
+proc busrow {row dir} { return [expr {"$row,$dir" eq "switch,up" ? "block,down" : "$row,$dir"}] }
 # bus demand per row and direction: net -> {xmin xmax}
 proc measure_spans {} {
     global devices span netbuses
@@ -423,7 +448,7 @@ proc measure_spans {} {
         foreach {t net} $nets {
             lassign [dict get $terms $t] lx ly layer dir
             set x [wx $side $uc $lx]
-            set k "$row,$dir,$net"
+            set k "[busrow $row $dir],$net"
             if {[info exists span($k)]} {
                 lassign $span($k) a b
                 set span($k) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
@@ -551,6 +576,8 @@ box values 0 0 0 0
 foreach d $devices {
     lassign $d row side gen params uc hh terms nets extra dy
     set x [wx $side $uc 0]; set y [expr {$rowy($row) + $dy}]
+    # the switch row hangs from its top edge
+    if {$row eq "switch"} { set y [expr {$rowy($row) + $rowhh($row) - $hh}] }
     if {$gen ne ""} {
         set cell [celldef $gen $params]
         box values [u $x] [u $y] [u $x] [u $y]
@@ -561,7 +588,7 @@ foreach d $devices {
     foreach {t net} $nets {
         lassign [dict get $terms $t] lx ly layer dir
         set sx [wx $side $uc $lx]; set sy [expr {$y + $ly}]
-        set by [busy $row $dir $track($row,$dir,$net)]
+        set by [busy {*}[split [busrow $row $dir] ,] $track([busrow $row $dir],$net)]
         # stubs run past both of their vias, for the enclosures
         set e [expr {$by > $sy ? 0.16 : -0.16}]
         set e2 [expr {$by > $sy ? 0.21 : -0.21}]
