@@ -119,11 +119,17 @@ proc put {row side model w l nets {extra {}}} {
     global cursor rows devices lastkey
     set w [expr {double($w)}]; set l [expr {double($l)}]
     lassign [devdef $model $w $l] gen params hw hh terms
-    if {$extra eq "flip"} {
+    if {$extra in {flip edge}} {
         set flipped {}
         foreach {t term} $terms {
             lassign $term lx ly layer dir
-            lappend flipped $t [list $lx [expr {-$ly}] $layer [expr {$dir eq "up" ? "down" : "up"}]]
+            set term [list $lx [expr {-$ly}] $layer [expr {$dir eq "up" ? "down" : "up"}]]
+            # an edge finger takes its drain and source stubs to the cell
+            # edges, where the next finger's stub of the same net meets them
+            if {$extra eq "edge" && $t in {d s}} {
+                set term [list [expr {$lx > 0 ? $hw : -$hw}] {*}[lrange $term 1 end] $lx]
+            }
+            lappend flipped $t $term
         }
         set terms $flipped
     }
@@ -274,17 +280,26 @@ proc group_width {bit} {
     return $width
 }
 proc draw_switches {side} {
-    global trim trimmap bankx cursor lastkey
-    foreach bit {0 1 2 3 4} {
+    global trim trimmap bankx bankorder cursor lastkey
+    foreach bit $bankorder {
         set start [expr {$bankx($side,$bit) - [group_width $bit] / 2.0}]
         if {[info exists cursor(switch,$side)]} {
             set start [expr {max($start, $cursor(switch,$side) + 2.0)}]
         }
         set cursor(switch,$side) $start
         set lastkey(switch,$side) ""
-        foreach name [list xbias_a$bit xswitch$bit xbias_b$bit] {
-            netdev switch $side $trim $name $trimmap($side) flip
+        netdev switch $side $trim xbias_a$bit $trimmap($side) flip
+        # fingers alternate drain and source, so that neighbours share
+        # their stubs and no two plates' stubs run side by side
+        lassign [dict get $trim xswitch$bit] nets model par
+        lassign [mapnets $trim xswitch$bit $trimmap($side) $side] drain gate source
+        set nf [dict get $par nf]
+        for {set f 0} {$f < $nf} {incr f} {
+            set order [expr {$f % 2 ? [list $source $drain] : [list $drain $source]}]
+            put switch $side $model [expr {double([dict get $par w]) / $nf}] [dict get $par l] \
+                [list d [lindex $order 0] g $gate s [lindex $order 1]] edge
         }
+        netdev switch $side $trim xbias_b$bit $trimmap($side) flip
     }
 }
 
@@ -315,7 +330,7 @@ proc unitsof {devs pattern} {
     return [lsort -dictionary [dict keys $devs $pattern]]
 }
 proc draw_block {side} {
-    global core coremap trim trimmap couple couplemap devices colpitch rowpitch blockhh blocklines bankx
+    global core coremap trim trimmap couple couplemap devices colpitch rowpitch blockhh blocklines bankx bankorder
     # coupling paths on the axis, the path that quadrature pairs with the
     # other side's innermost path innermost
     set paths [expr {$side eq "I" ? {xcrossed_p xcrossed_n} : {xdirect_p xdirect_n}}]
@@ -329,10 +344,13 @@ proc draw_block {side} {
     }
     set rows [expr {max(8, $count)}]
     set columns [linsert $columns end [list vss [list [list vss $rows down]]]]
-    # bank: each bit's s_p columns and then its s_n columns, the LSB nearest
-    # the axis, so that both plates of a bit leave the block side by side
-    # above the bit's switch. A bit that does not fill a column shares it
-    # with timing units on top, and the kick unit stands on the LSB.
+    # bank: each bit's s_p columns and then its s_n columns, so that both
+    # plates of a bit leave the block side by side above the bit's switch.
+    # A bit that does not fill a column shares it with timing units on top.
+    # The kick unit stands under the largest such bit, whose group is drawn
+    # nearest the axis, because a plate beside the kick line takes about
+    # 1 fF from it.
+    set bankorder {}
     foreach pn {p n} {
         set node($pn) [lindex [mapnets $core xkick_$pn $coremap($side) $side] 0]
         set kick($pn) [lindex [mapnets $core xkick_$pn $coremap($side) $side] 1]
@@ -349,7 +367,11 @@ proc draw_block {side} {
             while {$count >= $rows} { lappend cols [list [list $plate $rows down]]; incr count -$rows }
             if {$count} {
                 set segments [list [list $plate $count down]]
-                if {$bit == 0} { lappend segments [list $kick($pn) 1 down]; incr count }
+                if {![info exists kickbit($pn)]} {
+                    set kickbit($pn) $bit
+                    set segments [linsert $segments 0 [list $kick($pn) 1 down]]
+                    incr count
+                }
                 set free [expr {min($rows - $count, $timing($pn))}]
                 if {$free} { lappend segments [list $other($pn) $free up]; incr timing($pn) -$free }
                 lappend cols $segments
@@ -358,7 +380,8 @@ proc draw_block {side} {
         }
         if {$timing($pn)} { lappend half($pn,0) [list [list $other($pn) $timing($pn) up]] }
     }
-    foreach bit {0 1 2 3 4} {
+    set bankorder [concat $kickbit(p) [lsearch -all -inline -not {0 1 2 3 4} $kickbit(p)]]
+    foreach bit $bankorder {
         set group {}
         foreach pn {p n} { foreach segments $half($pn,$bit) { lappend group [list $node($pn) $segments] } }
         set spare [expr {max(0.0, [group_width $bit] + 2.0 - [llength $group] * $colpitch) / 2.0}]
@@ -597,10 +620,20 @@ foreach d $devices {
                 # both gate contacts get a metal1 pad, for area and enclosure
                 rect metal1 [expr {$sx - 0.25}] [expr {$sy - 0.13}] [expr {$sx + 0.25}] [expr {$sy + 0.13}]
                 rect metal1 [expr {$sx - 0.25}] [expr {$y - $ly - 0.13}] [expr {$sx + 0.25}] [expr {$y - $ly + 0.13}]
-            } else {         rect metal1 [expr {$sx - 0.13}] [expr {$sy - 0.16}] [expr {$sx + 0.13}] [expr {$sy + 0.16}] }
+            } else {
+                # an edge finger's via sits on its strip and a metal2
+                # bridge carries it to the stub
+                set vx $sx
+                if {[llength [dict get $terms $t]] > 4} {
+                    set vx [wx $side $uc [lindex [dict get $terms $t] 4]]
+                    rect metal2 [expr {min($vx, $sx) - 0.13}] [expr {$sy - 0.16}] [expr {max($vx, $sx) + 0.13}] [expr {$sy + 0.16}]
+                }
+                rect metal1 [expr {$vx - 0.13}] [expr {$sy - 0.16}] [expr {$vx + 0.13}] [expr {$sy + 0.16}]
+            }
             rect metal2 [expr {$sx - 0.13}] [expr {$sy - $e}] [expr {$sx + 0.13}] [expr {$by + $e}]
             rect metal2 [expr {$sx - 0.16}] [expr {$by - 0.21}] [expr {$sx + 0.16}] [expr {$by + 0.21}]
-            rect via1 [expr {$sx - 0.13}] [expr {$sy - 0.13}] [expr {$sx + 0.13}] [expr {$sy + 0.13}]
+            if {$t eq "g"} { set vx $sx }
+            rect via1 [expr {$vx - 0.13}] [expr {$sy - 0.13}] [expr {$vx + 0.13}] [expr {$sy + 0.13}]
             rect via2 [expr {$sx - 0.16}] [expr {$by - 0.16}] [expr {$sx + 0.16}] [expr {$by + 0.16}]
         } else {
             rect metal4 [expr {$sx - 0.2}] $sy [expr {$sx + 0.2}] [expr {$by + 2 * $e}]
@@ -658,6 +691,7 @@ foreach net {i_p i_n q_p q_n kick trim4 trim3 trim2 trim1 trim0 en vbn vdd vss} 
     label $net c metal3
 }
 
+puts "bank groups [lmap bit $bankorder {format %d:%.1f $bit $bankx(I,$bit)}]"
 foreach row $rowstack { puts "row $row y [format %.2f $rowy($row)] tracks down $ntracks($row,down) up $ntracks($row,up)" }
 set same 0; set differ {}
 foreach k [array names track] {
