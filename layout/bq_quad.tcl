@@ -115,7 +115,7 @@ proc celldef {gen params} {
 # with nets. Side I grows left of the axis and is flipped, Q grows right.
 set rows {}
 set devices {}
-proc put {row side model w l nets {extra {}}} {
+proc put {row side model w l nets {extra {}} {at {}} {dy 0}} {
     global cursor rows devices lastkey
     set w [expr {double($w)}]; set l [expr {double($l)}]
     lassign [devdef $model $w $l] gen params hw hh terms
@@ -132,6 +132,10 @@ proc put {row side model w l nets {extra {}}} {
             lappend flipped $t $term
         }
         set terms $flipped
+    }
+    if {$at ne ""} {
+        lappend devices [list $row $side $gen $params $at $hh $terms $nets $extra $dy]
+        return
     }
     if {![info exists cursor($row,$side)]} { set cursor($row,$side) 0; set lastkey($row,$side) "" }
     if {[lsearch $rows $row] < 0} { lappend rows $row }
@@ -253,53 +257,64 @@ proc draw_bank {side} {
 }
 
 # ---------------------------------------------------------------- switch row
-# Each bit's switch fingers and its two plate-bias resistors stand right
-# under the bit's MIM columns, flipped so that the plate terminals point up
-# and land on the plate lines below the block.
-proc switch_group {bit} {
+# Each bit's switch fingers stand right under the bit's MIM columns,
+# flipped so that their plate terminals point up and land on the plate
+# lines below the block. The bit's bias resistors stand under its fingers,
+# centred on finger edges of their own plates, where their stubs rise to
+# the plate lines beside the fingers' stubs. A switch of fewer than four
+# fingers has its edges too close for two resistors, so they abut, each
+# 0.05 um off its edge.
+proc switch_fingers {bit} {
     global trim
-    set group {}
-    foreach name [list xbias_a$bit xswitch$bit xbias_b$bit] {
-        lassign [dict get $trim $name] nets model par
-        set nf [expr {[dict exists $par nf] ? [dict get $par nf] : 1}]
-        for {set f 0} {$f < $nf} {incr f} {
-            lappend group [list $name $model [expr {double([dict get $par w]) / $nf}] [dict get $par l]]
-        }
-    }
-    return $group
+    lassign [dict get $trim xswitch$bit] nets model par
+    set nf [dict get $par nf]
+    return [list $model [expr {double([dict get $par w]) / $nf}] [dict get $par l] $nf]
 }
-proc group_width {bit} {
-    set width 0; set last ""
-    foreach device [switch_group $bit] {
-        lassign $device name model w l
-        lassign [devdef $model $w $l] gen params hw
-        set key "$gen $params"
-        set width [expr {$width + 2 * $hw + ($last eq "" || $last eq $key ? 0 : 2.0)}]
-        set last $key
-    }
+proc bit_width {bit} {
+    global trim
+    lassign [switch_fingers $bit] model w l nf
+    lassign [dict get $trim xbias_a$bit] nets rmodel par
+    set rw [lindex [devdef $rmodel [dict get $par w] [dict get $par l]] 2]
+    return [expr {max(2 * $nf * [lindex [devdef $model $w $l] 2], 4 * $rw)}]
+}
+proc group_width {bits} {
+    set width -2.0
+    foreach bit $bits { set width [expr {$width + [bit_width $bit] + 2.0}] }
     return $width
 }
 proc draw_switches {side} {
     global trim trimmap bankx bankorder cursor lastkey
-    foreach bit $bankorder {
-        set start [expr {$bankx($side,$bit) - [group_width $bit] / 2.0}]
+    foreach bits $bankorder {
+        set start [expr {$bankx($side,$bits) - [group_width $bits] / 2.0}]
         if {[info exists cursor(switch,$side)]} {
             set start [expr {max($start, $cursor(switch,$side) + 2.0)}]
         }
-        set cursor(switch,$side) $start
-        set lastkey(switch,$side) ""
-        netdev switch $side $trim xbias_a$bit $trimmap($side) flip
-        # fingers alternate drain and source, so that neighbours share
-        # their stubs and no two plates' stubs run side by side
-        lassign [dict get $trim xswitch$bit] nets model par
-        lassign [mapnets $trim xswitch$bit $trimmap($side) $side] drain gate source
-        set nf [dict get $par nf]
-        for {set f 0} {$f < $nf} {incr f} {
-            set order [expr {$f % 2 ? [list $source $drain] : [list $drain $source]}]
-            put switch $side $model [expr {double([dict get $par w]) / $nf}] [dict get $par l] \
-                [list d [lindex $order 0] g $gate s [lindex $order 1]] edge
+        foreach bit $bits {
+            lassign [switch_fingers $bit] model w l nf
+            lassign [devdef $model $w $l] gen params hw hh
+            set first [expr {$start + ([bit_width $bit] - 2 * $nf * $hw) / 2.0}]
+            set cursor(switch,$side) $first
+            set lastkey(switch,$side) ""
+            # fingers alternate drain and source, so that neighbours share
+            # their stubs and no two plates' stubs run side by side
+            lassign [mapnets $trim xswitch$bit $trimmap($side) $side] drain gate source
+            for {set f 0} {$f < $nf} {incr f} {
+                set order [expr {$f % 2 ? [list $source $drain] : [list $drain $source]}]
+                put switch $side $model $w $l [list d [lindex $order 0] g $gate s [lindex $order 1]] edge
+            }
+            # plate_a on the first inner edge, plate_b on the first or last
+            set nudge [expr {$nf < 4 ? 0.05 : 0}]
+            set xa [expr {$first + 2 * $hw - $nudge}]
+            set xb [expr {$nf < 4 ? $first + $nudge : $first + 2 * $nf * $hw}]
+            foreach name [list xbias_a$bit xbias_b$bit] x [list $xa $xb] {
+                lassign [dict get $trim $name] nets rmodel par
+                set m [mapnets $trim $name $trimmap($side) $side]
+                put switch $side $rmodel [dict get $par w] [dict get $par l] \
+                    [list a [lindex $m 0] b [lindex $m 1]] flip $x [expr {-2 * $hh - 1.0}]
+            }
+            set start [expr {$start + [bit_width $bit] + 2.0}]
+            set cursor(switch,$side) [expr {$start - 2.0}]
         }
-        netdev switch $side $trim xbias_b$bit $trimmap($side) flip
     }
 }
 
@@ -326,6 +341,13 @@ proc draw_divider {side} {
 set colpitch 5.8
 set rowpitch 4.3
 
+# A bypass track stands 1.5 um from the pad line, against 0.75 um at the
+# least, to halve its coupling to the run it passes. Columns hold one
+# bypass at most.
+proc column_width {segments} {
+    global colpitch
+    return [expr {$colpitch + ([llength [lsearch -all -index 2 $segments down]] > 1 ? 0.15 : 0)}]
+}
 proc unitsof {devs pattern} {
     return [lsort -dictionary [dict keys $devs $pattern]]
 }
@@ -344,13 +366,13 @@ proc draw_block {side} {
     }
     set rows [expr {max(8, $count)}]
     set columns [linsert $columns end [list vss [list [list vss $rows down]]]]
-    # bank: each bit's s_p columns and then its s_n columns, so that both
+    # bank: each group's s_p columns and then its s_n columns, so that both
     # plates of a bit leave the block side by side above the bit's switch.
-    # A bit that does not fill a column shares it with timing units on top.
-    # The kick unit stands under the largest such bit, whose group is drawn
-    # nearest the axis, because a plate beside the kick line takes about
-    # 1 fF from it.
-    set bankorder {}
+    # Runs that do not fill a column are packed two to a column at most:
+    # the kick unit under the largest run (a plate beside the kick line takes
+    # about 1 fF from it) and the two smallest runs together, the LSB at the
+    # bottom. Timing units fill the free tops. The kick's group is drawn
+    # nearest the axis.
     foreach pn {p n} {
         set node($pn) [lindex [mapnets $core xkick_$pn $coremap($side) $side] 0]
         set kick($pn) [lindex [mapnets $core xkick_$pn $coremap($side) $side] 1]
@@ -359,33 +381,56 @@ proc draw_block {side} {
             lassign [mapnets $core $name $coremap($side) $side] top bottom
             if {$top eq $node($pn)} { incr timing($pn); set other($pn) $bottom }
         }
+        set partial {}
         for {set bit 4} {$bit >= 0} {incr bit -1} {
             set names [unitsof $trim xcap_${pn}${bit}_*]
             set plate [lindex [mapnets $trim [lindex $names 0] $trimmap($side) $side] 1]
             set count [llength $names]
-            set cols {}
-            while {$count >= $rows} { lappend cols [list [list $plate $rows down]]; incr count -$rows }
-            if {$count} {
-                set segments [list [list $plate $count down]]
-                if {![info exists kickbit($pn)]} {
-                    set kickbit($pn) $bit
-                    set segments [linsert $segments 0 [list $kick($pn) 1 down]]
-                    incr count
-                }
-                set free [expr {min($rows - $count, $timing($pn))}]
-                if {$free} { lappend segments [list $other($pn) $free up]; incr timing($pn) -$free }
-                lappend cols $segments
-            }
-            set half($pn,$bit) $cols
+            set half($pn,$bit) {}
+            while {$count >= $rows} { lappend half($pn,$bit) [list [list $plate $rows down]]; incr count -$rows }
+            if {$count} { lappend partial [list $bit $plate $count] }
         }
-        if {$timing($pn)} { lappend half($pn,0) [list [list $other($pn) $timing($pn) up]] }
+        set partial [lsort -integer -decreasing -index 2 $partial]
+        set cols {}
+        lassign [lindex $partial end-1] upper; lassign [lindex $partial end] lower
+        foreach run $partial {
+            lassign $run bit plate count
+            if {$bit == $lower && $count + [lindex $partial end-1 2] <= $rows} continue
+            set segments [list [list $plate $count down]]
+            set bits $bit
+            if {$run eq [lindex $partial 0] && $count < $rows} {
+                set segments [linsert $segments 0 [list $kick($pn) 1 down]]
+                set kickbit $bit
+            }
+            if {$bit == $upper && [lindex $partial end 2] + $count <= $rows} {
+                set segments [linsert $segments 0 [list [lindex $partial end 1] [lindex $partial end 2] down]]
+                set bits [list $lower $upper]
+            }
+            lappend cols [list $bits $segments]
+        }
+        foreach col $cols {
+            lassign $col bits segments
+            set used 0
+            foreach segment $segments { incr used [lindex $segment 1] }
+            set free [expr {min($rows - $used, $timing($pn))}]
+            if {$free} { lappend segments [list $other($pn) $free up]; incr timing($pn) -$free }
+            lappend half($pn,$bits) $segments
+        }
+        if {$timing($pn)} { lappend half($pn,[lindex $cols end 0]) [list [list $other($pn) $timing($pn) up]] }
     }
-    set bankorder [concat $kickbit(p) [lsearch -all -inline -not {0 1 2 3 4} $kickbit(p)]]
-    foreach bit $bankorder {
+    set bankorder {}
+    foreach key [lsort -dictionary [array names half p,*]] {
+        set bits [string range $key 2 end]
+        if {[llength $half($key)]} { lappend bankorder $bits }
+    }
+    set bankorder [concat [lsearch -all -inline $bankorder $kickbit] [lsearch -all -inline -not $bankorder $kickbit]]
+    foreach bits $bankorder {
         set group {}
-        foreach pn {p n} { foreach segments $half($pn,$bit) { lappend group [list $node($pn) $segments] } }
-        set spare [expr {max(0.0, [group_width $bit] + 2.0 - [llength $group] * $colpitch) / 2.0}]
-        lappend columns [list gap $spare] [list mark $bit [expr {[llength $group] * $colpitch / 2.0}]]
+        foreach pn {p n} { foreach segments $half($pn,$bits) { lappend group [list $node($pn) $segments] } }
+        set width 0
+        foreach column $group { set width [expr {$width + [column_width [lindex $column 1]]}] }
+        set spare [expr {max(0.0, [group_width $bits] + 2.0 - $width) / 2.0}]
+        lappend columns [list gap $spare] [list mark $bits [expr {$width / 2.0}]]
         set columns [concat $columns $group [list [list gap $spare]]]
     }
     lappend columns [list vss [list [list vss $rows down]]]
@@ -400,9 +445,8 @@ proc draw_block {side} {
         lassign $column strap segments
         if {$strap eq "gap"} { set x [expr {$x + $segments}]; continue }
         if {$strap eq "mark"} { set bankx($side,$segments) [expr {$x + [lindex $column 2]}]; continue }
-        set bypass [expr {max(0, [llength [lsearch -all -index 2 $segments down]] - 1)}]
         set uc [expr {$x + 2.455}]
-        set x [expr {$x + $colpitch + [lindex {0 0 0.15} $bypass]}]
+        set x [expr {$x + [column_width $segments]}]
         set ylow ""; set row 0; set track 0
         set used 0
         foreach segment $segments { incr used [lindex $segment 1] }
@@ -427,7 +471,7 @@ proc draw_block {side} {
                 lappend blocklines [list $side metal4 [expr {$px - 0.24}] -$hh [expr {$px + 0.24}] $y2]
                 set lx $px
             } else {
-                set lx [expr {$px + 0.75 * $track}]
+                set lx [expr {$px + 1.5 * $track}]
                 set y0 [lindex $ys 0]
                 lappend blocklines [list $side metal4 [expr {$px - 0.24}] $y1 [expr {$px + 0.24}] $y2]
                 lappend blocklines [list $side metal4 $px [expr {$y0 - 0.2}] [expr {$lx + 0.15}] [expr {$y0 + 0.2}]]
@@ -600,7 +644,7 @@ foreach d $devices {
     lassign $d row side gen params uc hh terms nets extra dy
     set x [wx $side $uc 0]; set y [expr {$rowy($row) + $dy}]
     # the switch row hangs from its top edge
-    if {$row eq "switch"} { set y [expr {$rowy($row) + $rowhh($row) - $hh}] }
+    if {$row eq "switch"} { set y [expr {$rowy($row) + $rowhh($row) - $hh + $dy}] }
     if {$gen ne ""} {
         set cell [celldef $gen $params]
         box values [u $x] [u $y] [u $x] [u $y]
@@ -691,7 +735,6 @@ foreach net {i_p i_n q_p q_n kick trim4 trim3 trim2 trim1 trim0 en vbn vdd vss} 
     label $net c metal3
 }
 
-puts "bank groups [lmap bit $bankorder {format %d:%.1f $bit $bankx(I,$bit)}]"
 foreach row $rowstack { puts "row $row y [format %.2f $rowy($row)] tracks down $ntracks($row,down) up $ntracks($row,up)" }
 set same 0; set differ {}
 foreach k [array names track] {
