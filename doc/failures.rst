@@ -204,3 +204,37 @@ unless the entry names one.
      - Partly fixed. The drain and source vias moved to the strip ends
        nearest their buses, which took about 2 fF off each of those
        pairs. The drains still carry 70 to 72 fF.
+   * - 23
+     - The first bank row under the MIM block of bq_quad, with each bit in
+       its own pair of columns and its bias resistors beside its switch,
+       raised si_p to 127.0 fF (36.1 fF to vss) and si_n to 130.7 fF, from
+       120.2 and 122.9 fF.
+     - Two more top-plate straps per side ran over empty rows, and the
+       switch groups, wider than their columns, widened the block and the
+       timing-node buses above it. The s_p and s_n columns alternating by
+       bit added 3.6 fF between the timing nodes.
+     - Partly fixed. The bias resistors stand under the switch fingers and
+       bits 0 and 1 share one column, which brings si_p back to 120.4 fF
+       and si_n to 125.0 fF.
+   * - 24
+     - The alternated bank switch fingers failed DRC with 62 m2.5 errors
+       (via1 enclosure by metal2).
+     - The metal2 bridge from a finger's via to its edge stub was drawn
+       from the via's left side to the stub's right side, so a bridge
+       running left stopped short of its via.
+     - The bridge spans from the leftmost to the rightmost of its two
+       ends.
+   * - 25
+     - In the bq_quad drawing the bank plates b0 and b1 couple by 1.2 fF,
+       and a0 to a1, a0 to b1 and b1 to a2 by about 0.6 fF, against
+       0.5 fF. Each plate carries about twice the 1 fF + 0.5 fF per unit
+       of wire that the schematic assumes (2.9 fF on plate_a0, 17.3 fF on
+       plate_a4, beyond the 1.87 fF per unit of its own MIM cells).
+     - Bits 0 and 1 share a column, so their plate exits interleave and
+       their lines run side by side for about 4 um below the block. Each
+       switch finger, one per unit pair, brings 0.32 fF between the
+       plates and 0.22 fF to the substrate from the generator's own
+       contacts, and the plate lines of a bit run side by side across its
+       switch.
+     - Not fixed. A column for each small bit keeps every pair of bits
+       below 0.4 fF but raises the timing nodes by 4 to 6 fF (entry 23).
