@@ -113,6 +113,8 @@ proc celldef {gen params} {
 # ---------------------------------------------------------------- placement
 # put ROW SIDE MODEL W L NETS: NETS pairs terminal names (d g s, a b, t b)
 # with nets. Side I grows left of the axis and is flipped, Q grows right.
+# EXTRA flip turns the terminals upside down, and AT places the device at
+# that x, clear of the row's cursor, DY lower or higher in its row.
 set rows {}
 set devices {}
 proc put {row side model w l nets {extra {}} {at {}} {dy 0}} {
