@@ -6,14 +6,16 @@
 #
 # Core I lies left of the vertical axis and core Q is its mirror image on
 # the right. Each side stacks, from the bottom: the bank's NAND pfets, its
-# bias and divider resistors, its switch and NAND nfets, the MIM block,
-# the pair with its tails, and the loads. The MIM block holds every unit
-# cell of the side (coupling units nearest the axis, then the timing, kick
-# and bank units) in columns: a metal4 strap joins the top plates of a
+# divider resistors, its NAND nfets, the bank switches with their plate-bias
+# resistors, the MIM block, the pair with its tails, and the loads. The MIM
+# block holds every unit cell of the side (coupling units nearest the axis,
+# then the bank bit by bit, LSB first, with the kick and timing units in
+# the free places) in columns: a metal4 strap joins the top plates of a
 # column, and a metal4 line on the via3 pads joins the bottom plates of
 # each run of units on one net. Timing nodes and drains leave the block
 # upwards, plates and kick units downwards, so the timing-node buses sit
-# between the block and the pair. Every other terminal drops a straight
+# between the block and the pair, and each bit's plates meet its switch
+# on short lines just below the block. Every other terminal drops a straight
 # stub onto a metal3 bus of its net beside its row, and nets with buses
 # in more than one row are joined by metal2 spines on the axis. In the
 # pair row the drains leave upwards and the sources downwards, and the
@@ -130,9 +132,11 @@ proc celldef {gen params} {
 # ---------------------------------------------------------------- placement
 # put ROW SIDE MODEL W L NETS: NETS pairs terminal names (d g s, a b, t b)
 # with nets. Side I grows left of the axis and is flipped, Q grows right.
+# EXTRA flip turns the terminals upside down, and AT places the device at
+# that x, clear of the row's cursor, DY lower or higher in its row.
 set rows {}
 set devices {}
-proc put {row side model w l nets {extra {}}} {
+proc put {row side model w l nets {extra {}} {at {}} {dy 0}} {
     global cursor rows devices lastkey
     set w [expr {double($w)}]; set l [expr {double($l)}]
     lassign [devdef $model $w $l $extra] gen params hw hh terms
@@ -144,6 +148,24 @@ proc put {row side model w l nets {extra {}}} {
     }
     if {"online" in $extra} { set nets [dict remove $nets d] }
     if {"pair" in $extra && "tie" in $extra} { set nets [dict remove $nets g] }
+    if {$extra in {flip edge}} {
+        set flipped {}
+        foreach {t term} $terms {
+            lassign $term lx ly layer dir
+            set term [list $lx [expr {-$ly}] $layer [expr {$dir eq "up" ? "down" : "up"}]]
+            # an edge finger takes its drain and source stubs to the cell
+            # edges, where the next finger's stub of the same net meets them
+            if {$extra eq "edge" && $t in {d s}} {
+                set term [list [expr {$lx > 0 ? $hw : -$hw}] {*}[lrange $term 1 end] $lx]
+            }
+            lappend flipped $t $term
+        }
+        set terms $flipped
+    }
+    if {$at ne ""} {
+        lappend devices [list $row $side $gen $params $at $hh $terms $nets $extra $dy]
+        return
+    }
     if {![info exists cursor($row,$side)]} { set cursor($row,$side) 0; set lastkey($row,$side) "" }
     if {[lsearch $rows $row] < 0} { lappend rows $row }
     set key "$gen $params"
@@ -246,9 +268,8 @@ proc draw_core {side} {
 proc draw_bank {side} {
     global trim trimmap
     set map $trimmap($side)
-    # switches and NAND nfets
+    # NAND nfets
     foreach bit {0 1 2 3 4} {
-        netdev nmosb $side $trim xswitch$bit $map
         netdev nmosb $side $trim xnand_na$bit $map
         netdev nmosb $side $trim xnand_nb$bit $map
     }
@@ -261,20 +282,78 @@ proc draw_bank {side} {
     }
     lassign [dict get $trim xnand_pb4] nets model par
     put pmos $side $model [dict get $par w] [dict get $par l] {d vdd g vdd s vdd} welltie
-    # plate bias resistors
-    foreach bit {0 1 2 3 4} {
-        netdev res $side $trim xbias_a$bit $map
-        netdev res $side $trim xbias_b$bit $map
-    }
     draw_divider $side
+    draw_switches $side
+}
+
+# ---------------------------------------------------------------- switch row
+# Each bit's switch fingers stand right under the bit's MIM columns,
+# flipped so that their plate terminals point up and land on the plate
+# lines below the block. The bit's bias resistors stand under its fingers,
+# centred on finger edges of their own plates, where their stubs rise to
+# the plate lines beside the fingers' stubs. A switch of fewer than four
+# fingers has its edges too close for two resistors, so they abut, each
+# 0.05 um off its edge.
+proc switch_fingers {bit} {
+    global trim
+    lassign [dict get $trim xswitch$bit] nets model par
+    set nf [dict get $par nf]
+    return [list $model [expr {double([dict get $par w]) / $nf}] [dict get $par l] $nf]
+}
+proc bit_width {bit} {
+    global trim
+    lassign [switch_fingers $bit] model w l nf
+    lassign [dict get $trim xbias_a$bit] nets rmodel par
+    set rw [lindex [devdef $rmodel [dict get $par w] [dict get $par l]] 2]
+    return [expr {max(2 * $nf * [lindex [devdef $model $w $l] 2], 4 * $rw)}]
+}
+proc group_width {bits} {
+    set width -2.0
+    foreach bit $bits { set width [expr {$width + [bit_width $bit] + 2.0}] }
+    return $width
+}
+proc draw_switches {side} {
+    global trim trimmap bankx bankorder cursor lastkey
+    foreach bits $bankorder {
+        set start [expr {$bankx($side,$bits) - [group_width $bits] / 2.0}]
+        if {[info exists cursor(switch,$side)]} {
+            set start [expr {max($start, $cursor(switch,$side) + 2.0)}]
+        }
+        foreach bit $bits {
+            lassign [switch_fingers $bit] model w l nf
+            lassign [devdef $model $w $l] gen params hw hh
+            set first [expr {$start + ([bit_width $bit] - 2 * $nf * $hw) / 2.0}]
+            set cursor(switch,$side) $first
+            set lastkey(switch,$side) ""
+            # fingers alternate drain and source, so that neighbours share
+            # their stubs and no two plates' stubs run side by side
+            lassign [mapnets $trim xswitch$bit $trimmap($side) $side] drain gate source
+            for {set f 0} {$f < $nf} {incr f} {
+                set order [expr {$f % 2 ? [list $source $drain] : [list $drain $source]}]
+                put switch $side $model $w $l [list d [lindex $order 0] g $gate s [lindex $order 1]] edge
+            }
+            # plate_a on the first inner edge, plate_b on the first or last
+            set nudge [expr {$nf < 4 ? 0.05 : 0}]
+            set xa [expr {$first + 2 * $hw - $nudge}]
+            set xb [expr {$nf < 4 ? $first + $nudge : $first + 2 * $nf * $hw}]
+            foreach name [list xbias_a$bit xbias_b$bit] x [list $xa $xb] {
+                lassign [dict get $trim $name] nets rmodel par
+                set m [mapnets $trim $name $trimmap($side) $side]
+                put switch $side $rmodel [dict get $par w] [dict get $par l] \
+                    [list a [lindex $m 0] b [lindex $m 1]] flip $x [expr {-2 * $hh - 1.0}]
+            }
+            set start [expr {$start + [bit_width $bit] + 2.0}]
+            set cursor(switch,$side) [expr {$start - 2.0}]
+        }
+    }
 }
 
 # Plate-bias divider: its units, in the netlist's order, at the end of the
 # resistor row, kept apart so that it can be redrawn alone. A transistor
 # named xdivider* (a switch in its vss leg) goes to the end of the nfet row.
 proc draw_divider {side} {
-    global trim trimmap
-    gap res $side 2.0
+    global trim trimmap cursor
+    if {[info exists cursor(res,$side)]} { gap res $side 2.0 }
     foreach name [lsort -dictionary [dict keys $trim xdivider*]] {
         set model [lindex [dict get $trim $name] 1]
         netdev [expr {[string match *fet* $model] ? "nmosb" : "res"}] $side $trim $name $trimmap($side)
@@ -291,56 +370,19 @@ proc draw_divider {side} {
 # (capm.11), since the cap sits off-centre in its plate.
 set colpitch 5.8
 set rowpitch 4.3
-set runs_max 3
 
+# A bypass track stands 1.5 um from the pad line, against 0.75 um at the
+# least, to halve its coupling to the run it passes. Columns hold one
+# bypass at most.
+proc column_width {segments} {
+    global colpitch
+    return [expr {$colpitch + ([llength [lsearch -all -index 2 $segments down]] > 1 ? 0.15 : 0)}]
+}
 proc unitsof {devs pattern} {
     return [lsort -dictionary [dict keys $devs $pattern]]
 }
-proc column_free {column rows} {
-    set used 0
-    foreach run [lindex $column 1] { incr used [lindex $run 1] }
-    return [expr {$rows - $used}]
-}
-# Pack the down runs, largest first, then fill the free tops with the up
-# runs. Every unit of one half shares its top-plate net.
-proc pack_half {strap downs ups rows} {
-    global runs_max
-    set columns {}
-    foreach run [lsort -integer -decreasing -index 1 $downs] {
-        lassign $run net count
-        while {$count >= $rows} { lappend columns [list $strap [list [list $net $rows down]]]; incr count -$rows }
-        if {!$count} continue
-        set placed 0
-        for {set c 0} {$c < [llength $columns]} {incr c} {
-            set column [lindex $columns $c]
-            if {[column_free $column $rows] >= $count && [llength [lindex $column 1]] < $runs_max} {
-                lset columns $c 1 [concat [lindex $column 1] [list [list $net $count down]]]
-                set placed 1; break
-            }
-        }
-        if {!$placed} { lappend columns [list $strap [list [list $net $count down]]] }
-    }
-    foreach run $ups {
-        lassign $run net count
-        for {set c 0} {$c < [llength $columns] && $count} {incr c} {
-            set free [column_free [lindex $columns $c] $rows]
-            if {$free} {
-                set n [expr {min($free, $count)}]
-                lset columns $c 1 [concat [lindex $columns $c 1] [list [list $net $n up]]]
-                incr count -$n
-            }
-        }
-        while {$count} {
-            set n [expr {min($rows, $count)}]
-            lappend columns [list $strap [list [list $net $n up]]]
-            incr count -$n
-        }
-    }
-    return $columns
-}
-
 proc draw_block {side} {
-    global core coremap trim trimmap couple couplemap devices colpitch rowpitch blockhh blocklines
+    global core coremap trim trimmap couple couplemap devices colpitch rowpitch blockhh blocklines bankx bankorder
     # coupling paths on the axis, the path that quadrature pairs with the
     # other side's innermost path innermost
     set paths [expr {$side eq "I" ? {xcrossed_p xcrossed_n} : {xdirect_p xdirect_n}}]
@@ -354,23 +396,72 @@ proc draw_block {side} {
     }
     set rows [expr {max(8, $count)}]
     set columns [linsert $columns end [list vss [list [list vss $rows down]]]]
-    # each timing node's half: bank units, kick unit and the timing units
-    # whose top plate it is
+    # bank: each group's s_p columns and then its s_n columns, so that both
+    # plates of a bit leave the block side by side above the bit's switch.
+    # Runs that do not fill a column are packed two to a column at most:
+    # the kick unit under the largest run (a plate beside the kick line takes
+    # about 1 fF from it) and the two smallest runs together, the LSB at the
+    # bottom. Timing units fill the free tops. The kick's group is drawn
+    # nearest the axis.
     foreach pn {p n} {
-        set downs {}; set ups {}
-        foreach bit {0 1 2 3 4} {
-            set names [unitsof $trim xcap_${pn}${bit}_*]
-            lappend downs [list [lindex [mapnets $trim [lindex $names 0] $trimmap($side) $side] 1] [llength $names]]
-        }
-        lappend downs [list [lindex [mapnets $core xkick_$pn $coremap($side) $side] 1] 1]
-        set strap [lindex [mapnets $core xkick_$pn $coremap($side) $side] 0]
-        set timing 0
+        set node($pn) [lindex [mapnets $core xkick_$pn $coremap($side) $side] 0]
+        set kick($pn) [lindex [mapnets $core xkick_$pn $coremap($side) $side] 1]
+        set timing($pn) 0
         foreach name [unitsof $core xtime_*] {
             lassign [mapnets $core $name $coremap($side) $side] top bottom
-            if {$top eq $strap} { incr timing; set other $bottom }
+            if {$top eq $node($pn)} { incr timing($pn); set other($pn) $bottom }
         }
-        lappend ups [list $other $timing]
-        set columns [concat $columns [pack_half $strap $downs $ups $rows]]
+        set partial {}
+        for {set bit 4} {$bit >= 0} {incr bit -1} {
+            set names [unitsof $trim xcap_${pn}${bit}_*]
+            set plate [lindex [mapnets $trim [lindex $names 0] $trimmap($side) $side] 1]
+            set count [llength $names]
+            set half($pn,$bit) {}
+            while {$count >= $rows} { lappend half($pn,$bit) [list [list $plate $rows down]]; incr count -$rows }
+            if {$count} { lappend partial [list $bit $plate $count] }
+        }
+        set partial [lsort -integer -decreasing -index 2 $partial]
+        set cols {}
+        lassign [lindex $partial end-1] upper; lassign [lindex $partial end] lower
+        foreach run $partial {
+            lassign $run bit plate count
+            if {$bit == $lower && $count + [lindex $partial end-1 2] <= $rows} continue
+            set segments [list [list $plate $count down]]
+            set bits $bit
+            if {$run eq [lindex $partial 0] && $count < $rows} {
+                set segments [linsert $segments 0 [list $kick($pn) 1 down]]
+                set kickbit $bit
+            }
+            if {$bit == $upper && [lindex $partial end 2] + $count <= $rows} {
+                set segments [linsert $segments 0 [list [lindex $partial end 1] [lindex $partial end 2] down]]
+                set bits [list $lower $upper]
+            }
+            lappend cols [list $bits $segments]
+        }
+        foreach col $cols {
+            lassign $col bits segments
+            set used 0
+            foreach segment $segments { incr used [lindex $segment 1] }
+            set free [expr {min($rows - $used, $timing($pn))}]
+            if {$free} { lappend segments [list $other($pn) $free up]; incr timing($pn) -$free }
+            lappend half($pn,$bits) $segments
+        }
+        if {$timing($pn)} { lappend half($pn,[lindex $cols end 0]) [list [list $other($pn) $timing($pn) up]] }
+    }
+    set bankorder {}
+    foreach key [lsort -dictionary [array names half p,*]] {
+        set bits [string range $key 2 end]
+        if {[llength $half($key)]} { lappend bankorder $bits }
+    }
+    set bankorder [concat [lsearch -all -inline $bankorder $kickbit] [lsearch -all -inline -not $bankorder $kickbit]]
+    foreach bits $bankorder {
+        set group {}
+        foreach pn {p n} { foreach segments $half($pn,$bits) { lappend group [list $node($pn) $segments] } }
+        set width 0
+        foreach column $group { set width [expr {$width + [column_width [lindex $column 1]]}] }
+        set spare [expr {max(0.0, [group_width $bits] + 2.0 - $width) / 2.0}]
+        lappend columns [list gap $spare] [list mark $bits [expr {$width / 2.0}]]
+        set columns [concat $columns $group [list [list gap $spare]]]
     }
     lappend columns [list vss [list [list vss $rows down]]]
 
@@ -382,9 +473,10 @@ proc draw_block {side} {
     lassign [devdef sky130_fd_pr__cap_mim_m3_1 2.75 2.75] gen params
     foreach column $columns {
         lassign $column strap segments
-        set bypass [expr {max(0, [llength [lsearch -all -index 2 $segments down]] - 1)}]
+        if {$strap eq "gap"} { set x [expr {$x + $segments}]; continue }
+        if {$strap eq "mark"} { set bankx($side,$segments) [expr {$x + [lindex $column 2]}]; continue }
         set uc [expr {$x + 2.455}]
-        set x [expr {$x + $colpitch + [lindex {0 0 0.15} $bypass]}]
+        set x [expr {$x + [column_width $segments]}]
         set ylow ""; set row 0; set track 0
         set used 0
         foreach segment $segments { incr used [lindex $segment 1] }
@@ -409,7 +501,7 @@ proc draw_block {side} {
                 lappend blocklines [list $side metal4 [expr {$px - 0.24}] -$hh [expr {$px + 0.24}] $y2]
                 set lx $px
             } else {
-                set lx [expr {$px + 0.75 * $track}]
+                set lx [expr {$px + 1.5 * $track}]
                 set y0 [lindex $ys 0]
                 lappend blocklines [list $side metal4 [expr {$px - 0.24}] $y1 [expr {$px + 0.24}] $y2]
                 lappend blocklines [list $side metal4 $px [expr {$y0 - 0.2}] [expr {$lx + 0.15}] [expr {$y0 + 0.2}]]
@@ -433,14 +525,16 @@ proc draw_block {side} {
 }
 
 set blocklines {}
-foreach side {I Q} { draw_core $side; draw_bank $side; draw_block $side }
+foreach side {I Q} { draw_core $side; draw_block $side; draw_bank $side }
 
 # ---------------------------------------------------------------- buses
-set rowstack {pmos res nmosb block nmos load}
+set rowstack {pmos res nmosb switch block nmos load}
 set spinew 0
 # world x of a device's local point
 proc wx {side uc lx} { return [expr {($side eq "I" ? -1 : 1) * ($uc + $lx)}] }
 
+# The switch row's plate terminals land on the plate lines under the block.
+proc busrow {row dir} { return [expr {"$row,$dir" eq "switch,up" ? "block,down" : "$row,$dir"}] }
 # bus demand per row and direction: net -> {xmin xmax}
 proc measure_spans {} {
     global devices span netbuses
@@ -451,7 +545,7 @@ proc measure_spans {} {
         foreach {t net} $nets {
             lassign [dict get $terms $t] lx ly layer dir
             set x [wx $side $uc $lx]
-            set k "$row,$dir,$net"
+            set k "[busrow $row $dir],$net"
             if {[info exists span($k)]} {
                 lassign $span($k) a b
                 set span($k) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
@@ -579,6 +673,8 @@ box values 0 0 0 0
 foreach d $devices {
     lassign $d row side gen params uc hh terms nets extra dy
     set x [wx $side $uc 0]; set y [expr {$rowy($row) + $dy}]
+    # the switch row hangs from its top edge
+    if {$row eq "switch"} { set y [expr {$rowy($row) + $rowhh($row) - $hh + $dy}] }
     if {$gen ne ""} {
         set cell [celldef $gen $params]
         box values [u $x] [u $y] [u $x] [u $y]
@@ -589,7 +685,7 @@ foreach d $devices {
     foreach {t net} $nets {
         lassign [dict get $terms $t] lx ly layer dir
         set sx [wx $side $uc $lx]; set sy [expr {$y + $ly}]
-        set by [busy $row $dir $track($row,$dir,$net)]
+        set by [busy {*}[split [busrow $row $dir] ,] $track([busrow $row $dir],$net)]
         # stubs run past both of their vias, for the enclosures
         set e [expr {$by > $sy ? 0.16 : -0.16}]
         set e2 [expr {$by > $sy ? 0.21 : -0.21}]
@@ -598,10 +694,20 @@ foreach d $devices {
                 # both gate contacts get a metal1 pad, for area and enclosure
                 rect metal1 [expr {$sx - 0.25}] [expr {$sy - 0.13}] [expr {$sx + 0.25}] [expr {$sy + 0.13}]
                 rect metal1 [expr {$sx - 0.25}] [expr {$y - $ly - 0.13}] [expr {$sx + 0.25}] [expr {$y - $ly + 0.13}]
-            } else {         rect metal1 [expr {$sx - 0.13}] [expr {$sy - 0.16}] [expr {$sx + 0.13}] [expr {$sy + 0.16}] }
+            } else {
+                # an edge finger's via sits on its strip and a metal2
+                # bridge carries it to the stub
+                set vx $sx
+                if {[llength [dict get $terms $t]] > 4} {
+                    set vx [wx $side $uc [lindex [dict get $terms $t] 4]]
+                    rect metal2 [expr {min($vx, $sx) - 0.13}] [expr {$sy - 0.16}] [expr {max($vx, $sx) + 0.13}] [expr {$sy + 0.16}]
+                }
+                rect metal1 [expr {$vx - 0.13}] [expr {$sy - 0.16}] [expr {$vx + 0.13}] [expr {$sy + 0.16}]
+            }
             rect metal2 [expr {$sx - 0.13}] [expr {$sy - $e}] [expr {$sx + 0.13}] [expr {$by + $e}]
             rect metal2 [expr {$sx - 0.16}] [expr {$by - 0.21}] [expr {$sx + 0.16}] [expr {$by + 0.21}]
-            rect via1 [expr {$sx - 0.13}] [expr {$sy - 0.13}] [expr {$sx + 0.13}] [expr {$sy + 0.13}]
+            if {$t eq "g"} { set vx $sx }
+            rect via1 [expr {$vx - 0.13}] [expr {$sy - 0.13}] [expr {$vx + 0.13}] [expr {$sy + 0.13}]
             rect via2 [expr {$sx - 0.16}] [expr {$by - 0.16}] [expr {$sx + 0.16}] [expr {$by + 0.16}]
         } else {
             rect metal4 [expr {$sx - 0.2}] $sy [expr {$sx + 0.2}] [expr {$by + 2 * $e}]
