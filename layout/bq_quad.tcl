@@ -236,11 +236,13 @@ proc draw_core {side} {
         }
     }
     dummy nmos $side $model $fw $fl pair
-    # tails, each in its fingers, p n n p
+    # tails, each in its fingers, p n n p for every two fingers
     lassign [dict get $core xtail_p] nets model par
     set tw [expr {double([dict get $par w]) / [dict get $par nf]}]; set tl [dict get $par l]
     dummy nmos $side $model $tw $tl
-    foreach n {xtail_p xtail_n xtail_n xtail_p} {
+    set order {}
+    for {set f 0} {$f < [dict get $par nf]} {incr f 2} { lappend order xtail_p xtail_n xtail_n xtail_p }
+    foreach n $order {
         lassign [dict get $core $n] nets model par
         dict set core ${n}_f [list $nets $model [dict replace $par nf 1 w $tw]]
         netdev nmos $side $core ${n}_f $map

@@ -10,7 +10,7 @@ set unit_side  2.75
 set diffusion  0.29
 
 # Switch width per unit pair, LSB first, one finger per unit pair
-set switch_width_um {0.75 1.9 2.2 2.1 1.9}
+set switch_width_um {0.75 1.6 2.1 1.8 2.6}
 
 # Divider units, res_high_po, and its en switch in the vss leg
 set divider_unit_w  1.41
@@ -23,9 +23,16 @@ set divider_switch_nf 4
 set plate_bias_model sky130_fd_pr__res_xhigh_po
 set plate_bias_um    40.0
 
-# Plate wire load, fixed part and part per unit
-set wire_fixed_ff    1.0
-set wire_unit_ff     0.5
+# Extracted wire loads per bit, LSB first, from the drawn bank (runs/layout)
+# Plate to vss and to the static trim line and kick, side a and side b
+set plate_vss_a_ff   {2.19 3.18 4.66 9.54 14.15}
+set plate_vss_b_ff   {2.40 3.83 5.96 10.70 18.12}
+# Timing node to its own plate, beside the units
+set plate_fringe_ff  {0.97 2.18 4.26 8.91 19.22}
+# Plate a to plate b across the switch
+set plate_link_ff    {0.73 1.54 3.42 6.69 11.80}
+# Timing node to the other side's plate
+set plate_cross_ff   {0.00 0.69 0.47 1.32 1.20}
 
 foreach override $argv {
     if {![regexp {^(\w+)=(.*)$} $override -> name value] || ![info exists $name]} {
@@ -92,11 +99,10 @@ puts "* Plates go to vdd while en is low (both rails rest there), above the off"
 puts "* level, so the enable step of the timing nodes lands an on switch near its"
 puts "* on level and every plate stays above vss through it."
 puts "* The switch width per unit pair is graded by bit ([join $switch_width_um {, }] um)."
-puts "* The switch lightens each unit it carries, and the plate wire and bias"
-puts "* resistor lighten the LSB most. The widths leave each bit about 2 % lighter"
-puts "* per unit than the next one up, because the period grows more slowly than"
-puts "* the capacitance and a strictly binary bank puts its largest steps at the"
-puts "* first carries."
+puts "* An off switch keeps part of its units in circuit through its junctions,"
+puts "* and the drawn plate wire keeps more of the small bits, so bit 4 takes the"
+puts "* widest switch. That brings the carry into bit 4 from 3.70 % to 2.83 %"
+puts "* at tt on the schematic with the drawn wire (runs/retune)."
 
 for {set bit 0} {$bit < $bits} {incr bit} {
     set units   [expr {1 << $bit}]
@@ -131,14 +137,20 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 
 puts ""
 puts "* ---------------------------------------------------------------- wire loads"
-puts "* Keep these in the simulated schematic once the bank is drawn, with the"
-puts "* extracted values, and leave them out of the LVS netlist only."
+puts "* Extracted from the drawn bank (runs/layout), and left out of the LVS"
+puts "* netlist only. Each MIM unit carries about 1 fF to its top plate beside"
+puts "* the model's value, so the timing node sees it to the plate. The link"
+puts "* across the switch keeps part of an off bit in circuit."
 for {set bit 0} {$bit < $bits} {incr bit} {
-    set load [format %.4g [expr {$wire_fixed_ff + (1 << $bit) * $wire_unit_ff}]]
-    puts "cw_plate_a$bit plate_a$bit vss ${load}f"
-    puts "cw_plate_b$bit plate_b$bit vss ${load}f"
+    puts "cw_plate_a$bit plate_a$bit vss [lindex $plate_vss_a_ff $bit]f"
+    puts "cw_plate_b$bit plate_b$bit vss [lindex $plate_vss_b_ff $bit]f"
+    puts "cw_fringe_a$bit s_p plate_a$bit [lindex $plate_fringe_ff $bit]f"
+    puts "cw_fringe_b$bit s_n plate_b$bit [lindex $plate_fringe_ff $bit]f"
+    puts "cw_link$bit plate_a$bit plate_b$bit [lindex $plate_link_ff $bit]f"
+    if {[lindex $plate_cross_ff $bit] > 0} {
+        puts "cw_cross_a$bit s_n plate_a$bit [lindex $plate_cross_ff $bit]f"
+        puts "cw_cross_b$bit s_p plate_b$bit [lindex $plate_cross_ff $bit]f"
+    }
 }
-puts "cw_s_p s_p vss 4f"
-puts "cw_s_n s_n vss 4f"
 puts ""
 puts ".ends bq_trim"
