@@ -18,6 +18,7 @@ function:
 test: check-generated
 	tclsh tests/bq_post.test
 	tclsh tests/sweeps.test
+	tclsh tests/phase_budget.test
 	tclsh tests/trim_stress.test
 	python3 -m pytest -q tests
 

@@ -20,11 +20,14 @@ xpair_n d_n d_p s_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 + ad=7.25 as=5.8 pd=52.9 ps=42.32
 
 * ---------------------------------------------------------------- tails
-* 1.625 mirror units (8/0.5 at 100 uA) per side, 0.162 mA.
-xtail_p s_p vbn vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 nf=2
-+ ad=1.885 as=3.77 pd=13.58 ps=27.16
-xtail_n s_n vbn vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 nf=2
-+ ad=1.885 as=3.77 pd=13.58 ps=27.16
+* 26/1.5 draws what 13/0.5 (1.625 mirror units) drew at tt, within 0.4 %,
+* with a third of its current mismatch. The 13/0.5 tails were the largest
+* part of the quadrature phase sigma (runs/coupling). The longer channel
+* tracks the 0.5 um mirror diode to +3.7 % at ss and -2.3 % at ff.
+xtail_p s_p vbn vss vss sky130_fd_pr__nfet_01v8 w=26 l=1.5 nf=4
++ ad=3.77 as=5.655 pd=27.16 ps=40.74
+xtail_n s_n vbn vss vss sky130_fd_pr__nfet_01v8 w=26 l=1.5 nf=4
++ ad=3.77 as=5.655 pd=27.16 ps=40.74
 
 * ---------------------------------------------------------------- timing capacitor
 * 14 unit cells of 2.75 x 2.75 um (16.8 fF) set the code-0 period with the

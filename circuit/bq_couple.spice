@@ -1,8 +1,10 @@
 * ------------------------------------------------------------------------
 * bq_couple.spice     Capacitive quadrature coupling between the cores
 * ------------------------------------------------------------------------
-* Each path is nine unit cells (151 fF). The detuning run gives 1.50 deg
+* Each path is ten unit cells (168 fF). The detuning run gives 1.30 deg
 * of phase per percent of load detuning between the cores (runs/detune).
+* Ten rather than nine keep the trim range at ff above 1.85 with the
+* wider core tails, at a largest step of 3.02 % at tt (runs/coupling).
 * The direct path runs from core I to core Q, the crossed one back.
 
 .subckt bq_couple i_p i_n q_p q_n si_p si_n sq_p sq_n
@@ -17,6 +19,7 @@ xdirect_p5 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_p6 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_p7 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_p8 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_p9 i_p sq_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_n0 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_n1 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_n2 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
@@ -26,6 +29,7 @@ xdirect_n5 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_n6 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_n7 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xdirect_n8 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdirect_n9 i_n sq_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 
 * ---------------------------------------------------------------- crossed, Q to I
 xcrossed_p0 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
@@ -37,6 +41,7 @@ xcrossed_p5 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_p6 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_p7 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_p8 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_p9 q_p si_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_n0 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_n1 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_n2 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
@@ -46,5 +51,6 @@ xcrossed_n5 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_n6 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_n7 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xcrossed_n8 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcrossed_n9 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 
 .ends bq_couple

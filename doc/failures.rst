@@ -182,3 +182,23 @@ unless the entry names one.
        leaves fewer.
      - Not fixed. The crossing is listed in ``signoff/pending`` with the
        codes that were measured (``runs/crossings``).
+   * - 21
+     - ``quad_phase_sigma`` read 1.336 deg over the 20 samples at tt, above
+       its 1.2 deg bound, with a worst quadrature error of 2.973 deg.
+     - The core tails (13/0.5) carried 1.2 % of current mismatch, six times
+       the 0.2 % of the design budget, and each tail moved the phase by
+       0.43 deg per mV without moving the frequency. The budget of ``runs/coupling`` puts
+       1.26 deg of its 1.40 deg on the tails and 0.60 deg on the loads.
+     - The tails are 26/1.5, which draw the same current at tt with 0.37 %
+       of current mismatch, and the coupling is ten units on each path
+       (entry 22). The budget gives 0.654 deg and the 20-sample run
+       0.638 deg, worst 1.615 deg.
+   * - 22
+     - With the 26/1.5 tails and nine coupling units the trim range fell to
+       1.834 at ff (1.870 at tt), below its 1.85 bound.
+     - The wider tails double the drain junction and overlap on each timing
+       node, and that capacitance does not scale with the code.
+     - Ten coupling units on each path lift the quadrature-mode frequency
+       most at the low codes and give a range of 1.867 at ff. The largest
+       step grows to 3.022 % at tt and 3.186 % at ss, on the open
+       ``trim_step`` row (``runs/coupling``).

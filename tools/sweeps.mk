@@ -9,6 +9,7 @@ TCLSH      ?= tclsh
 SWEEP_CX     = $(TCLSH) tools/cx_sweep.tcl   --work $(SWEEP_WORK)/cx_sweep
 SWEEP_CORE   = $(TCLSH) tools/core_sweep.tcl --work $(SWEEP_WORK)/core_sweep
 SWEEP_DETUNE = $(TCLSH) tools/detune.tcl     --work $(SWEEP_WORK)/detune
+SWEEP_BUDGET = $(TCLSH) tools/phase_budget.tcl --work $(SWEEP_WORK)/phase_budget
 
 .PHONY: sweeps cx_sweep core_sweep detune
 
@@ -25,3 +26,12 @@ core_sweep:
 
 detune:
 	cd $(SWEEP_ROOT) && $(SWEEP_DETUNE)
+
+# ---------------------------------------------------------------- phase mismatch budget
+.PHONY: phase_budget coupling_sweep
+
+phase_budget:
+	cd $(SWEEP_ROOT) && $(SWEEP_BUDGET)
+
+coupling_sweep:
+	cd $(SWEEP_ROOT) && $(SWEEP_BUDGET) --mode sweep

@@ -21,11 +21,11 @@ ren_source  en_drive  en       1k
 xbias iref en vbn vdd_bias 0 bq_bias
 
 * ---------------------------------------------------------------- tail load
-* Four core tails of 1.625 units (as in bq_core) and four buffer tails of
+* Four core tails of 26/1.5 (as in bq_core) and four buffer tails of
 * 3 units, drains held at 0.6 V. The route capacitance stands for the
 * top-level vbn wiring.
 .subckt core_tail d g s
-x1 d g s s sky130_fd_pr__nfet_01v8 w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+x1 d g s s sky130_fd_pr__nfet_01v8 w=26 l=1.5 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
 .ends core_tail
 
 .subckt buffer_tail d g s
