@@ -25,14 +25,14 @@ set plate_bias_um    40.0
 
 # Extracted wire loads per bit, LSB first, from the drawn bank (runs/layout)
 # Plate to vss and to the static trim line and kick, side a and side b
-set plate_vss_a_ff   {2.19 3.18 4.66 9.54 14.15}
-set plate_vss_b_ff   {2.40 3.83 5.96 10.70 18.12}
+set plate_vss_a_ff   {2.19 3.13 4.79 9.30 15.53}
+set plate_vss_b_ff   {2.39 3.75 6.09 10.52 18.87}
 # Timing node to its own plate, beside the units
-set plate_fringe_ff  {0.97 2.18 4.26 8.91 19.22}
+set plate_fringe_ff  {0.97 2.18 4.27 8.78 19.30}
 # Plate a to plate b across the switch
-set plate_link_ff    {0.73 1.54 3.42 6.69 11.80}
+set plate_link_ff    {0.73 1.42 3.35 6.29 13.50}
 # Timing node to the other side's plate
-set plate_cross_ff   {0.00 0.69 0.47 1.32 1.20}
+set plate_cross_ff   {0.00 0.69 0.47 1.50 1.45}
 
 foreach override $argv {
     if {![regexp {^(\w+)=(.*)$} $override -> name value] || ![info exists $name]} {

@@ -3,8 +3,9 @@
 * trim_stress.sp     Trim switch voltages through enable edges
 * ------------------------------------------------------------------------
 
-.include ../../circuit/bq_quad.spice
-.include ../../circuit/bq_top.spice
+* The probes reach the plates inside the bank, so the bank runs on the
+* schematic with the drawn wire loads, as the code-stepped trim run does.
+.include ../schematic_top.spice
 
 * ---------------------------------------------------------------- settings
 .param code       = 31
