@@ -278,3 +278,30 @@ unless the entry names one.
        most at the low codes and give a range of 1.867 at ff. The largest
        step grows to 3.022 % at tt and 3.186 % at ss, on the open
        ``trim_step`` row (``runs/coupling``).
+   * - 30
+     - Once bq_lo simulated the drawn core, the extracted core ran 3.6 %
+       slower at tt and code 13 than the schematic with its first wire
+       estimates had, and its trim range from code 0 to 31 fell from 1.89
+       to 1.61 with 14 timing units (``runs/layout``, ``runs/retune``).
+     - The schematic carried 5 fF on each timing node and 30 fF on each
+       drain. The drawing puts about 1 fF beside the model's value between
+       the plates of every MIM unit, 34 fF from each timing node to vss,
+       and up to 13.5 fF across each bank switch. Most of that does not
+       scale with the code.
+     - The cw_* capacitors carry the extracted values, the timing units
+       went from 14 to 10 and the bank switches were graded again. The
+       schematic still runs 2.1 to 5.4 % faster than the extracted core
+       from code 31 to code 0, because couplings under 1 fF are left out
+       and Magic draws each finger's own junction.
+   * - 31
+     - With the drawn wire the trim range at ff is 1.759 against 1.85 and
+       the largest step at ss 3.192 % against 3 %, with 10 timing units
+       (schematic, ``runs/retune`` attempt 4).
+     - The extracted wire does not follow the MIM corner, so the share of
+       the period that the bank moves is larger at ss (cap high) than at
+       ff (cap low). The range spreads from 1.950 at ss to 1.759 at ff,
+       and a 5-bit bank whose largest step is 1.1 to 1.2 times its mean
+       cannot keep both rows across that spread.
+     - Not fixed. Eight timing units meet the range at ff (1.924) and miss
+       the step at ss and ff (3.91 and 3.17 %), so ten are kept. Both rows
+       are listed in ``signoff/pending``.

@@ -90,8 +90,11 @@ proc crossings::summary {runs} {
                 incr kept
             }
         }
-        if {$kept == 0 || "$corner $bench" in $failed} {
+        # signoff sim exits non-zero on a missed row as well as on a failed run
+        if {$kept == 0} {
             append text "  no figures, the run failed (see its log)\n"
+        } elseif {"$corner $bench" in $failed} {
+            append text "  signoff sim exited non-zero: a row above missed or a run failed (see its log)\n"
         }
     }
     return $text
