@@ -179,9 +179,10 @@ failing case and where it stands in this project.
      - high
      - A lower temperature coefficient of the core frequency, budgeted
        against the trim range before the retune.
-     - Open. The budget and three recorded attempts are in
-       ``runs/retune``, and the crossings in ``runs/crossings``. The rows
-       and crossings that stay missed are listed in ``signoff/pending``.
+     - Open. The budget and four recorded attempts are in
+       ``runs/retune``, the last with the drawn wire loads, and the
+       crossings in ``runs/crossings``. The rows and crossings that stay
+       missed are listed in ``signoff/pending``.
    * - 14
      - The plate-bias rails had 38 and 22 kohm of source resistance and no
        decoupling, so they settled over 17 to 24 ns after a code change
@@ -198,10 +199,14 @@ failing case and where it stands in this project.
      - medium
      - The trimmed bench prints the signed phase, and an own row holds its
        sigma over the mismatch run at 1.2 deg.
-     - Open. Own row ``quad_phase_sigma``, with a pytest case on the
-       signed phase of the trim search (``tests/test_trim_search.py``),
-       reads 1.336 deg on the schematic (``runs/signoff``) and stands in
-       ``signoff/pending``. The coupling strength is not yet chosen again.
+     - Fixed. Own row ``quad_phase_sigma``, with a pytest case on the
+       signed phase of the trim search (``tests/test_trim_search.py``).
+       The phase budget of ``runs/coupling`` put most of the spread on the
+       13/0.5 tails, which became 26/1.5, and the coupling became ten units
+       a path from the detuning sensitivity and the trim window. The mismatch
+       samples read a sigma of 0.395 deg and a worst quadrature error of
+       1.697 deg on the schematic with the drawn wire loads
+       (``runs/signoff``).
    * - 16
      - With en low the two banks' dividers drew about 23 uA and the clamp
        sank the whole of iref.
@@ -220,3 +225,47 @@ failing case and where it stands in this project.
        at ss and 1.7 V. The plates rest at vdd and the enable edge lifts
        them by about 9 mV for under a nanosecond, so ``trim_plate_high``
        reads 1.9095 V against 1.9 V and stands in ``signoff/pending``.
+
+4. Cases from the drawn core
+----------------------------
+
+The drawn core was extracted and simulated in the whole LO, and its wire
+loads were read back into the schematic. The table gives each failing case
+and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 18
+     - The first drawing ran at 337 MHz at tt and code 13 where the
+       schematic ran at 489 MHz, with 171 to 178 fF on each timing node and
+       90 fF on each drain.
+     - high
+     - Each core's MIM units in one block beside its pair, the pair
+       fingers with drains up and sources down, and each bank bit's switch
+       under its own columns.
+     - Fixed. Wire load and quad bench in ``runs/layout``, DRC and LVS in
+       ``signoff/bq_quad.toml``.
+   * - 19
+     - The schematic carried 5 fF on a timing node and 30 fF on a drain,
+       so the rows that run on it saw a lighter circuit than the one drawn.
+     - high
+     - The ``cw_*`` capacitors of bq_core, bq_couple and the bank carry the
+       extracted values, and the timing units went from 14 to 10.
+     - Partly fixed. The schematic runs 2.1 to 5.4 % faster than the
+       extracted core from code 31 to code 0 (``runs/layout``, section 3,
+       and ``doc/failures.rst``, entry 30).
+   * - 20
+     - With the drawn wire the trim range spreads from 1.950 at ss to 1.759
+       at ff, so trim_step at ss and trim_range at ff can't both hold.
+     - high
+     - Less fixed capacitance between the MIM plates and across the bank
+       switches.
+     - Open. ``runs/retune`` attempt 4 and ``doc/failures.rst`` entry 31.
+       Both rows stand in ``signoff/pending``.

@@ -34,61 +34,66 @@ The corners are tt (1.8 V, 27 C), ss (ss devices, res and cap high, 1.7 V,
 supply and temperature benches use code 13. No Verilog-A model exists yet.
 
 The table below is copied from the sign-off run recorded in `runs/signoff`
-(2026-12-24). Every row of `signoff/bq_lo.toml` comes from the schematic
-with estimated wire loads, because the whole-LO rows do not run on the
-drawn core yet (section 5 and `signoff/pending`). The mismatch rows take
-the 20 fixed-seed samples at tt. The rows after the specification's own
-are rows of this project.
+(2026-12-24, commit 38fcc92). The rows of the whole LO run on the drawn
+core, extracted with capacitance only. The code-stepped trim run, the trim
+switch stress and the mismatch samples run on the schematic, which carries
+the wire loads extracted from the drawing, and the bias row on the bias
+block's schematic. The mismatch rows take the 20 fixed-seed samples at tt.
+The rows after the specification's own are rows of this project.
 
 | Row | Limit | tt | ss | ff | View | Status |
 |---|---|---|---|---|---|---|
-| main_typical, I to Q phase (deg) | 80 to 100 | 89.96 | | | schematic | met |
-| main_corners, smallest LO amplitude (mV) | at least 250 | 371.9 | 408.0 | 320.6 | schematic | met |
-| trim_monotonic, smallest step down (%) | at least 0 | 1.318 | 1.350 | 1.282 | schematic | met |
-| trim_step, largest step (%) | at most 3 | 2.979 | 3.106 | 2.890 | schematic | missed at ss, pending |
-| trim_range, f(0) / f(31) | at least 1.85 | 1.887 | 1.914 | 1.858 | schematic | met |
-| trim_accuracy, error at chosen code (%) | -1.5 to 1.5 | -0.229 | 0.420 | 0.552 | schematic | met |
-| chosen trim code | | 12 | 2 | 27 | schematic | |
-| quad_error at chosen code (deg) | at most 2 | 0.041 | 0.062 | 0.023 | schematic | met |
-| quad_error_mismatch, worst of 20 samples (deg) | at most 5 | 2.973 | | | schematic | met |
-| stretch, quad_error under mismatch (deg) | at most 2 | 2.973 | | | schematic | missed, gates nothing |
-| iq_imbalance (dB) | at most 0.5 | 0.00004 | 0.00056 | 0.00002 | schematic | met |
-| lock_pos, enable to lock (ns) | at most 150 | 5.74 | 6.16 | 6.21 | schematic | met |
-| lock_neg, enable to lock (ns) | at most 150 | 6.67 | 7.36 | 6.94 | schematic | met |
-| supply_pushing, 1.7 to 1.9 V (%) | at most 2 | 0.643 | 0.825 | 0.360 | schematic | met |
-| stretch, temp_drift 0 to 70 C (%) | at most 3 | 4.76 | 5.26 | 4.06 | schematic | missed, gates nothing |
-| power at 1.8 V (mW) | at most 7.5 | 4.154 | | | schematic | met |
+| main_typical, I to Q phase (deg) | 80 to 100 | 89.38 | | | extracted | met |
+| main_corners, smallest LO amplitude (mV) | at least 250 | 366.2 | 407.3 | 304.0 | extracted | met |
+| trim_monotonic, smallest step down (%) | at least 0 | 1.305 | 1.379 | 1.207 | schematic | met |
+| trim_step, largest step (%) | at most 3 | 2.886 | 3.192 | 2.632 | schematic | missed at ss, pending |
+| trim_range, f(0) / f(31) | at least 1.85 | 1.852 | 1.950 | 1.759 | schematic | missed at ff, pending |
+| trim_accuracy, error at chosen code (%) | -1.5 to 1.5 | 1.110 | 0.222 | -0.604 | extracted | met |
+| chosen trim code | | 11 | 3 | 26 | extracted | |
+| quad_error at chosen code (deg) | at most 2 | 0.588 | 0.549 | 0.646 | extracted | met |
+| quad_error_mismatch, worst of 20 samples (deg) | at most 5 | 1.697 | | | schematic | met |
+| stretch, quad_error under mismatch (deg) | at most 2 | 1.697 | | | schematic | met, gates nothing |
+| iq_imbalance (dB) | at most 0.5 | 0.0011 | 0.0015 | 0.0025 | extracted | met |
+| lock_pos, enable to lock (ns) | at most 150 | 9.89 | 10.11 | 11.68 | extracted | met |
+| lock_neg, enable to lock (ns) | at most 150 | 10.77 | 8.80 | 10.76 | extracted | met |
+| supply_pushing, 1.7 to 1.9 V (%) | at most 2 | 0.493 | 0.753 | 0.213 | extracted | met |
+| stretch, temp_drift 0 to 70 C (%) | at most 3 | 5.31 | 5.64 | 4.93 | extracted | missed, gates nothing |
+| power at 1.8 V (mW) | at most 7.5 | 4.148 | | | extracted | met |
 | model_agreement (%) | at most 3 | | | | | no model yet, pending |
-| kick_sets_start, runs whose first swing follows the kick | at least 2 | 2 | 2 | 2 | schematic | met |
-| quad_phase_sigma, 20 samples (deg) | at most 1.2 | 1.336 | | | schematic | missed, pending |
-| vbn_settle (ns) | at most 20 | 3.26 | 3.13 | 3.36 | schematic | met |
-| trim_on_vgs at 1.9 V (V) | at most 1.9 | 1.618 | 1.627 | 1.606 | schematic | met |
-| trim_off_vgs, worst of 1.7 and 1.9 V (V) | at least 0 | 0.838 | 0.854 | 0.890 | schematic | met |
-| trim_plate_high at 1.9 V (V) | at most 1.9 | 1.9094 | 1.9096 | 1.9078 | schematic | missed, pending |
-| trim_plate_low, worst of 1.7 and 1.9 V (V) | at least 0 | 0.255 | 0.241 | 0.268 | schematic | met |
-| disabled_current (uA) | at most 1 | 0.0002 | 0.0002 | 0.0042 | schematic | met |
+| kick_sets_start, runs whose first swing follows the kick | at least 2 | 2 | 2 | 2 | extracted | met |
+| quad_phase_sigma, 20 samples (deg) | at most 1.2 | 0.395 | | | schematic | met |
+| vbn_settle (ns) | at most 20 | 6.29 | 5.95 | 6.54 | schematic | met |
+| trim_on_vgs at 1.9 V (V) | at most 1.9 | 1.622 | 1.620 | 1.604 | schematic | met |
+| trim_off_vgs, worst of 1.7 and 1.9 V (V) | at least 0 | 0.824 | 0.834 | 0.890 | schematic | met |
+| trim_plate_high at 1.9 V (V) | at most 1.9 | 1.9077 | 1.9080 | 1.9060 | schematic | missed, pending |
+| trim_plate_low, worst of 1.7 and 1.9 V (V) | at least 0 | 0.260 | 0.247 | 0.264 | schematic | met |
+| disabled_current (uA) | at most 1 | 0.0005 | 0.0004 | 0.0050 | extracted | met |
 
-The drawn core is judged alone by `signoff/bq_quad.toml` in the same run.
-Its DRC finds no violation, its LVS matches, and the row below comes from
-the extracted core (capacitance only).
+The drawn core is also judged alone by `signoff/bq_quad.toml` in the same
+run. Its DRC finds no violation, its LVS matches, and the row below comes
+from the extracted core.
 
 | Row | Limit | tt | ss | ff | View | Status |
 |---|---|---|---|---|---|---|
-| quad_error_block, drawn core alone at code 13 (deg) | at most 2 | 0.885 | 0.882 | 0.812 | extracted | met |
+| quad_error_block, drawn core alone at code 13 (deg) | at most 2 | 0.620 | 0.720 | 0.496 | extracted | met |
 
-The extracted core runs at 337.3 MHz at tt and code 13, where the
-schematic runs at 488.9 MHz, because the drawing still carries 171 to
-178 fF of wire on each timing node (`runs/layout`). The planted circuit
-fault (crossed path wired direct) fails `main_typical` and the planted
-layout fault (one coupling path on the wrong timing node) fails LVS, as
-they must. The run of `signoff/bq_lo.toml` ends in `SIGNOFF OPEN`, with
-every failed item on the list in `signoff/pending` that CI prints, and the
-run of `signoff/bq_quad.toml` ends in `SIGNOFF PASS`.
+trim_step at ss and trim_range at ff miss together. About half of the
+capacitance that the drawing adds lies between the MIM plates and across
+the bank switches, and it keeps its value while the MIM units follow the
+cap corner, so the trim range spreads from 1.950 at ss to 1.759 at ff
+(`runs/retune`). The schematic with the drawn wire loads still runs 2.1 to
+5.4 % faster than the extracted core from code 31 to code 0
+(`runs/layout`). The planted circuit fault (crossed path wired direct)
+fails `main_typical` and the planted layout fault (one coupling path on
+the wrong timing node) fails LVS, as they must. The run of
+`signoff/bq_lo.toml` ends in `SIGNOFF OPEN`, with every failed item on the
+list in `signoff/pending` that CI prints, and the run of
+`signoff/bq_quad.toml` ends in `SIGNOFF PASS`.
 
 The range crossings of the specification ran once outside CI
 (`runs/crossings`). 500 MHz is out of reach at ss, 85 C, 1.7 V with high
-passives, where code 0 runs at 483.9 MHz (-3.22 %). The budget behind this
-and three attempts at the core's temperature coefficient are in
+passives, where the extracted core runs at 487.9 MHz at code 0
+(-2.43 %). The budget behind this and the attempts at the core are in
 `runs/retune`.
 
 ## 2. Getting started
@@ -242,15 +247,15 @@ stands for its CPU time.
 
 | Bench | Runs | CPU (s) | Longest run (s) |
 |---|---|---|---|
-| function | 3 | 353 | 120 |
-| trim_steps | 3 | 481 | 167 |
-| trimmed (search and final run) | 23 | 3960 | 206 |
-| supply | 3 | 202 | 69 |
-| tempco | 3 | 207 | 75 |
+| function | 3 | 463 | 156 |
+| trim_steps | 3 | 418 | 144 |
+| trimmed (search and final run) | 23 | 4204 | 306 |
+| supply | 3 | 315 | 106 |
+| tempco | 3 | 354 | 120 |
 | bias_settle | 3 | 2 | 1 |
-| trim_stress | 6 | 508 | 86 |
-| disabled | 3 | 13 | 4 |
-| quad (drawn core, extracted) | 3 | 198 | 67 |
+| trim_stress | 6 | 566 | 98 |
+| disabled | 3 | 22 | 8 |
+| quad (drawn core, extracted) | 3 | 179 | 60 |
 
-The whole of `.ci/run` took 926 s of wall time. The spec check of
-`signoff/bq_lo.toml` took 748 s and its fault check 81 s of that time.
+The whole of `.ci/run` took 1070 s of wall time. The spec check of
+`signoff/bq_lo.toml` took 847 s and its fault check 129 s of that time.
