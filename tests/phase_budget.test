@@ -58,13 +58,26 @@ test copy-missing {a pattern that matches nothing fails} -body {
 } -returnCodes error -result {bq_core: no instance matches ^xpair_p$}
 
 # ---------------------------------------------------------------- coupling
+set couple [sweep::read_file [file join $sweep::root circuit bq_couple.spice]]
+
 test couple-count {ten units on each of the four paths, crossed paths crossed} -body {
-    set text [budget::couple_netlist 10]
+    set text [budget::couple_netlist $couple 10]
     list [regexp -all -line {^xdirect_p\d+ i_p sq_p } $text] \
          [regexp -all -line {^xdirect_n\d+ i_n sq_n } $text] \
          [regexp -all -line {^xcrossed_p\d+ q_p si_n } $text] \
          [regexp -all -line {^xcrossed_n\d+ q_n si_p } $text]
 } -result {10 10 10 10}
+
+test couple-keeps-loads {the wire loads and the subcircuit lines stay} -body {
+    set text [budget::couple_netlist $couple 12]
+    list [regexp -all -line {^xdirect_p\d+ } $text] \
+         [regexp -all -line {^cw_direct_p\s+i_p sq_p } $text] \
+         [regexp -all -line {^\.(subckt|ends) bq_couple} $text]
+} -result {12 1 2}
+
+test couple-missing-path {a cell without the crossed paths fails} -body {
+    budget::couple_netlist ".subckt bq_couple a b\nxdirect_p0 i_p sq_p m\nxdirect_n0 i_n sq_n m\n.ends bq_couple" 3
+} -returnCodes error -result {bq_couple has 2 coupling paths, 4 expected}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

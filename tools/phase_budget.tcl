@@ -24,13 +24,14 @@ namespace eval budget {
     }
 
     # name, cell, instance pattern, kind, step (% or mV), devices of that
-    # kind in both cores (for the share), and what the step stands for
+    # kind in both cores (for the share, 2n for twice the devices stepped),
+    # and what the step stands for
     variable cases {
         load_p     bq_core  {^xload_p$}             res    1    2  "one load resistor"
         load_n     bq_core  {^xload_n$}             res    1    2  "one load resistor"
-        timing     bq_core  {^xtime_\d+$}           mim    2   28  "all 14 timing units"
+        timing     bq_core  {^xtime_\d+$}           mim    2   2n  "all timing units"
         kick       bq_core  {^xkick_[pn]$}          mim    5    4  "both kick units"
-        bank       bq_trim  {^xcap_[pn][023]_\d+$}  mim    2   52  "the 26 units of bits 0, 2, 3"
+        bank       bq_trim  {^xcap_[pn][023]_\d+$}  mim    2   2n  "the units of bits 0, 2, 3"
         direct_p   bq_couple {^xdirect_p\d+$}       mim    5    1  "one coupling path"
         direct_n   bq_couple {^xdirect_n\d+$}       mim    5    1  "one coupling path"
         crossed_p  bq_couple {^xcrossed_p\d+$}      mim    5    1  "one coupling path"
@@ -168,19 +169,26 @@ proc budget::repoint {source cell} {
     return $text
 }
 
-# Coupling netlist of count unit cells of 2.75 x 2.75 um on each path
-proc budget::couple_netlist {count} {
-    set text ".subckt bq_couple i_p i_n q_p q_n si_p si_n sq_p sq_n\n"
-    foreach {path pairs} {direct {p {i_p sq_p} n {i_n sq_n}} crossed {p {q_p si_n} n {q_n si_p}}} {
-        foreach {side nodes} $pairs {
-            for {set index 0} {$index < $count} {incr index} {
-                append text [format "x%s_%s%d %s %s sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75\n" \
-                    $path $side $index {*}$nodes]
-            }
+# The coupling cell with count unit cells on each path, its other lines
+# (wire loads among them) as they are
+proc budget::couple_netlist {text count} {
+    set result ""
+    set done {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {![regexp {^x(direct|crossed)_([pn])\d+\s+(.*)$} $line -> path side rest]} {
+            append result $line\n
+            continue
+        }
+        if {"$path$side" in $done} continue
+        lappend done $path$side
+        for {set index 0} {$index < $count} {incr index} {
+            append result "x${path}_$side$index $rest\n"
         }
     }
-    append text ".ends bq_couple\n"
-    return $text
+    if {[llength $done] != 4} {
+        error "bq_couple has [llength $done] coupling paths, 4 expected"
+    }
+    return $result
 }
 
 # ------------------------------------------------------------------------
@@ -318,6 +326,9 @@ proc budget::run_budget {work results reuse} {
         incr index 2
         set cpu [expr {$cpu + [dict get $up cpu_s] + [dict get $down cpu_s]}]
         lassign [dict get $plan $name] count sizes
+        if {$devices eq "2n"} {
+            set devices [expr {2 * $count}]
+        }
         if {![dict get $up locked] || ![dict get $down locked]} {
             set valid 0
             lappend rows [list $name $kind $step "" "" "" "" $meaning]
@@ -409,8 +420,9 @@ proc budget::run_sweep {work counts} {
     set settings [sweep::function_settings $source]
     set steps {0 load_up load_down tail_up tail_down}
     set decks {}
+    set cell [sweep::read_file [file join $source bq_couple.spice]]
     foreach count $counts {
-        set couple [couple_netlist $count]
+        set couple [couple_netlist $cell $count]
         foreach step $steps {
             set folder [file join $work n${count}_$step]
             set edits [dict create bq_couple $couple]
