@@ -562,7 +562,6 @@ proc mirrornet {net} {
     if {[regexp {^([IQ])\.(.*)$} $net -> sd rest]} { set m "[expr {$sd eq "I" ? "Q" : "I"}].$rest" }
     return $m
 }
-proc pairnet {row net} { return [mirrornet $net] }
 proc quiet {net} { return [regexp {^s?[iq]_[pn]$} $net] }
 # nets with more than one bus get a spine on the axis
 set spines {}
@@ -627,7 +626,7 @@ foreach row $rowstack { foreach dir {up down} {
         lassign $it k a b
         if {[info exists track($k)]} continue
         set group [list [list $k $a $b]]
-        set mk "$row,$dir,[pairnet $row [lindex [split $k ,] 2]]"
+        set mk "$row,$dir,[mirrornet [lindex [split $k ,] 2]]"
         if {$mk ne $k && [info exists span($mk)] && ![info exists track($mk)]
             && [fits [list [list $a $b]] {*}$span($mk)]} {
             lappend group [list $mk {*}$span($mk)]
@@ -812,7 +811,7 @@ foreach row $rowstack { puts "row $row y [format %.2f $rowy($row)] tracks down $
 set same 0; set differ {}
 foreach k [array names track] {
     lassign [split $k ,] row dir net
-    set mk "$row,$dir,[pairnet $row $net]"
+    set mk "$row,$dir,[mirrornet $net]"
     if {$mk eq $k || ![info exists track($mk)]} continue
     if {$track($mk) == $track($k)} { incr same } else { lappend differ $k }
 }
