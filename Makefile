@@ -5,17 +5,29 @@
 CONFIG ?= signoff/bq_lo.toml
 CORNER ?= tt
 
+# ---------------------------------------------------------------- built inputs
+# Every simulation loads the compiled model, and every deck that reaches
+# bq_quad takes the drawn core, so the benches depend on all three.
+MODEL  = build/model/bq_core.osdi
+GDS    = build/layout/bq_quad.gds
+LVS    = build/lvs/bq_quad.spice
+BUILT  = $(MODEL) $(GDS) $(LVS)
+DRAWN  = circuit/bq_core.spice circuit/bq_trim.spice circuit/bq_couple.spice
+
 .PHONY: all function test check-generated trim-netlist schematic-top signoff bias stress blocks crossings
-.PHONY: layout lvs-netlist layout-png quad-signoff model
+.PHONY: layout lvs-netlist layout-png quad-signoff model pytest-python
 
 all: test
 
 # ---------------------------------------------------------------- main job
-function:
-	signoff sim $(CONFIG) function --corner $(CORNER)
+# The whole LO at one corner, both kicks: figures with units, the view of
+# each cell and a plot of the four outputs from the enable edge.
+function: $(BUILT)
+	tclsh tools/startup.tcl --config $(CONFIG) --corner $(CORNER) --out build/function \
+		--results "" --png "" --outputs-png build/function/startup_outputs.png
 
 # ---------------------------------------------------------------- unit tests
-test: check-generated model
+test: check-generated $(MODEL) build/pytest-python
 	tclsh tests/bq_post.test
 	tclsh tests/sweeps.test
 	tclsh tests/phase_budget.test
@@ -25,7 +37,20 @@ test: check-generated model
 	tclsh tests/phase_noise.test
 	tclsh tests/spread_split.test
 	tclsh tests/mismatch.test
-	python3 -m pytest -q tests
+	$$(cat build/pytest-python) -m pytest -q tests
+
+# The python3 on PATH where it has pytest, else a virtual environment under
+# build/ with pytest from PyPI, because Debian's own python3 refuses pip
+# outside one.
+build/pytest-python:
+	mkdir -p build
+	if python3 -c 'import pytest' 2>/dev/null; then \
+		command -v python3 > $@; \
+	else \
+		python3 -m venv build/venv && \
+		build/venv/bin/python3 -m pip install --quiet --disable-pip-version-check pytest && \
+		echo $(CURDIR)/build/venv/bin/python3 > $@; \
+	fi
 
 # ---------------------------------------------------------------- generated netlists
 trim-netlist:
@@ -39,27 +64,27 @@ check-generated:
 	tclsh tools/gen_schematic_top.tcl | diff -q - bench/schematic_top.spice
 
 # ---------------------------------------------------------------- sign-off
-signoff:
+signoff: $(BUILT)
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------- block benches, outside CI
-bias:
+bias: $(BUILT)
 	signoff sim $(CONFIG) bias_settle --corner $(CORNER)
 
-stress:
+stress: $(BUILT)
 	signoff sim $(CONFIG) trim_stress --corner $(CORNER) --at vdd=1.9
 
-blocks:
+blocks: $(BUILT)
 	tclsh tools/block_runs.tcl
 
-crossings:
+crossings: $(BUILT)
 	mkdir -p runs/crossings
 	tclsh tools/crossings.tcl > runs/crossings/figures.txt
 
 # ---------------------------------------------------------------- behavioural model
-model: build/model/bq_core.osdi
+model: $(MODEL)
 
-build/model/bq_core.osdi: model/bq_core.va
+$(MODEL): model/bq_core.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
@@ -68,17 +93,24 @@ build/model/bq_core.osdi: model/bq_core.va
 # netlist only. build/lvs/bq_quad.spice carries its sub-cells too.
 LVS_CELLS = bq_core bq_trim bq_couple
 
-lvs-netlist:
+lvs-netlist: $(LVS)
+
+$(LVS): $(wildcard circuit/*.spice)
 	mkdir -p build/lvs
 	for f in circuit/*.spice; do grep -iv '^cw_' $$f > build/lvs/$$(basename $$f); done
-	cat $(LVS_CELLS:%=build/lvs/%.spice) circuit/bq_quad.spice | grep -iv '^cw_' > build/lvs/bq_quad.spice
+	cat $(LVS_CELLS:%=build/lvs/%.spice) circuit/bq_quad.spice | grep -iv '^cw_' > $@
 
-layout: lvs-netlist
+$(GDS): layout/bq_quad.tcl $(DRAWN)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_quad.tcl < /dev/null
 
-layout-png:
-	$(PYTHON_EXE) tools/layout_png.py build/layout/bq_quad.gds doc/layout.png
+# Always drawn again, because a planted fault's build calls it on a copy
+# whose timestamps need not be ordered.
+layout:
+	$(MAKE) --always-make $(GDS) $(LVS)
+
+layout-png: $(GDS)
+	$(PYTHON_EXE) tools/layout_png.py $(GDS) doc/layout.png
 
 quad-signoff: layout
 	signoff run signoff/bq_quad.toml --only drc,lvs

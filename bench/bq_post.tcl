@@ -319,17 +319,17 @@ proc wrap_phase {phase} {
     return [expr {$phase - 360.0 * ceil(($phase - 180.0) / 360.0)}]
 }
 
-# Each lo0 crossing in the last cycles is paired with the lo90 crossing of the
-# same direction within half a period of it.
-proc iq_phase_deg {run} {
+# Each crossing of one output in the last cycles is paired with the next
+# output's crossing of the same direction within half a period of it.
+proc neighbour_phase_deg {run from to} {
     set period [dict get $run period]
     set start [dict get $run start]
     set end [dict get $run end]
 
     set phases {}
     foreach direction {0 1} {
-        set other [lindex [dict get $run crossings lo90] $direction]
-        foreach time [lindex [dict get $run crossings lo0] $direction] {
+        set other [lindex [dict get $run crossings $to] $direction]
+        foreach time [lindex [dict get $run crossings $from] $direction] {
             if {$time < $start || $time >= $end} {
                 continue
             }
@@ -340,7 +340,7 @@ proc iq_phase_deg {run} {
         }
     }
     if {[llength $phases] == 0} {
-        error "no lo90 crossing near the lo0 crossings of the last cycles"
+        error "no $to crossing near the $from crossings of the last cycles"
     }
 
     # Average around the first sample so that a phase near 180 deg does not split.
@@ -350,6 +350,23 @@ proc iq_phase_deg {run} {
         set sum [expr {$sum + $reference + [wrap_phase [expr {$phase - $reference}]]}]
     }
     return [wrap_phase [expr {$sum / [llength $phases]}]]
+}
+
+proc iq_phase_deg {run} {
+    return [neighbour_phase_deg $run lo0 lo90]
+}
+
+# Phases of the four neighbouring pairs, lo0 to lo90 round to lo270 to lo0,
+# as {name phase ...}, and the largest error from 90 deg among them.
+proc four_phases {run} {
+    set phases {}
+    set worst -1.0
+    foreach from $::signals to [concat [lrange $::signals 1 end] [lindex $::signals 0]] {
+        set phase [neighbour_phase_deg $run $from $to]
+        lappend phases phase_[string range $from 2 end]_[string range $to 2 end]_deg $phase
+        set worst [expr {max($worst, abs([wrap_phase [expr {$phase - 90.0}]]))}]
+    }
+    return [list $phases $worst]
 }
 
 proc mean_power_mw {wave run} {
@@ -455,6 +472,13 @@ proc measure_function {enable_ns positive negative} {
             report iq_phase_deg $phase
             report quad_error_deg [expr {abs($phase - 90.0)}]
         }
+        attempt $positive {
+            lassign [four_phases $run] phases worst
+            foreach {name phase} $phases {
+                report $name $phase
+            }
+            report four_phase_error_deg $worst
+        }
         attempt $positive {report freq_mhz [frequency_mhz $run]}
         attempt $positive {report lo_amplitude_mv [smallest_swing_mv $run]}
         attempt $positive {report iq_imbalance_db [imbalance_db $run]}
@@ -484,7 +508,8 @@ proc measure_function {enable_ns positive negative} {
         report kick_follows [expr {[dict get $swings positive] + [dict get $swings negative]}]
     }
 
-    check_figures {iq_phase_deg quad_error_deg freq_mhz lo_amplitude_mv
+    check_figures {iq_phase_deg quad_error_deg phase_0_90_deg phase_90_180_deg
+        phase_180_270_deg phase_270_0_deg four_phase_error_deg freq_mhz lo_amplitude_mv
         iq_imbalance_db power_mw lock_pos_ns lock_neg_ns
         first_swing_pos first_swing_neg kick_follows}
 }

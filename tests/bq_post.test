@@ -395,6 +395,59 @@ test function-17 {missing option is a usage error} -body {
 } -result {1 0}
 
 # ------------------------------------------------------------------------
+# Four phases
+# ------------------------------------------------------------------------
+
+# Neighbour phases of lags {a b c d}: b - a, c - b, d - c and 360 + a - d.
+proc four_phase_result {name lags} {
+    set file [wave_file $name -lags $lags -steps $::variable_steps]
+    return [run_post function --enable-ns 0 $file $::quadrature]
+}
+
+test four-1 {worst on lo180 to lo270, larger than on lo0 to lo90} -body {
+    set result [four_phase_result worst_third.txt {0 92 185 270}]
+    outcome $result \
+        [near $result phase_0_90_deg 92.0 0.1] \
+        [near $result phase_90_180_deg 93.0 0.1] \
+        [near $result phase_180_270_deg 85.0 0.1] \
+        [near $result phase_270_0_deg 90.0 0.1] \
+        [near $result four_phase_error_deg 5.0 0.1] \
+        [near $result quad_error_deg 2.0 0.1]
+} -result {0 {}}
+
+test four-2 {worst on lo0 to lo90, larger than on lo180 to lo270} -body {
+    set result [four_phase_result worst_first.txt {0 95 183 270}]
+    outcome $result \
+        [near $result phase_0_90_deg 95.0 0.1] \
+        [near $result phase_180_270_deg 87.0 0.1] \
+        [near $result four_phase_error_deg 5.0 0.1]
+} -result {0 {}}
+
+test four-3 {worst on the wrapping pair lo270 to lo0} -body {
+    set result [four_phase_result worst_last.txt {0 89 178 264}]
+    outcome $result \
+        [near $result phase_180_270_deg 86.0 0.1] \
+        [near $result phase_270_0_deg 96.0 0.1] \
+        [near $result four_phase_error_deg 6.0 0.1]
+} -result {0 {}}
+
+test four-4 {lo180 and lo270 swapped give a backward step} -body {
+    set result [four_phase_result swapped.txt {0 88 266 181}]
+    outcome $result \
+        [near $result phase_90_180_deg 178.0 0.1] \
+        [near $result phase_180_270_deg -85.0 0.1] \
+        [near $result phase_270_0_deg 179.0 0.1] \
+        [near $result four_phase_error_deg 175.0 0.1] \
+        [near $result quad_error_deg 2.0 0.1]
+} -result {0 {}}
+
+test four-5 {no lo270 column rejects the positive-kick file} -body {
+    set file [wave_file no_lo270.txt -columns {time lo0 lo90 lo180 core_i power}]
+    set result [run_post function --enable-ns 0 $file $quadrature]
+    outcome $result [absent $result four_phase_error_deg phase_270_0_deg iq_phase_deg]
+} -result {1 {}}
+
+# ------------------------------------------------------------------------
 # First swing of core I
 # ------------------------------------------------------------------------
 

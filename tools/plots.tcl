@@ -172,8 +172,12 @@ proc plot::series_elements {series} {
     return $elements
 }
 
-proc plot::run {script png} {
-    variable limit
+# The size limit holds the committed plots small. A plot that stays under
+# build/ may pass a larger one.
+proc plot::run {script png {limit ""}} {
+    if {$limit eq ""} {
+        set limit $::plot::limit
+    }
     file delete -force $png
     file mkdir [file dirname $png]
     if {[catch {exec gnuplot $script 2>@1} message]} {
@@ -247,7 +251,7 @@ proc plot::lines {png csv args} {
 # Panels stacked one above the other with a shared x axis. Each panel is an
 # option list as for plot::lines, with -series {{DATA XCOL YCOL TITLE} ...}
 # naming whitespace-separated data files and their columns (from 1).
-proc plot::stack {png xlabel panels} {
+proc plot::stack {png xlabel panels {limit ""}} {
     variable work
     variable size
     set count [llength $panels]
@@ -269,7 +273,7 @@ proc plot::stack {png xlabel panels} {
     append script "unset multiplot\n"
     set path [file join $work [file rootname [file tail $png]].gp]
     write_file $path $script
-    return [run $path $png]
+    return [run $path $png $limit]
 }
 
 # ------------------------------------------------------------------------

@@ -21,6 +21,11 @@ namespace eval startup {
         freq_mhz        MHz %.2f
         iq_phase_deg    deg %.2f
         quad_error_deg  deg %.3f
+        phase_0_90_deg    deg %.2f
+        phase_90_180_deg  deg %.2f
+        phase_180_270_deg deg %.2f
+        phase_270_0_deg   deg %.2f
+        four_phase_error_deg deg %.3f
         lo_amplitude_mv mV  %.1f
         iq_imbalance_db dB  %.4f
         power_mw        mW  %.3f
@@ -94,6 +99,62 @@ proc startup::plot {work png figures} {
         -key {bottom right} -vmarks $marks -series $series]]
 }
 
+# The four LO outputs of both kicks, one panel each, from the enable edge.
+# Eight dense traces make a PNG of about 100 kB, which stays under build/.
+proc startup::outputs_plot {work png figures} {
+    variable enable_ns
+    variable window_ns
+    variable corner
+    set start [expr {$enable_ns * 1e-9}]
+    set length [expr {$window_ns * 1e-9}]
+    set outputs {lo0 lo90 lo180 lo270}
+    set panels {}
+    foreach sign {pos neg} title {positive negative} {
+        set data [file join $work outputs_$sign.plot]
+        record::write_file $data [window [file join $work function_$sign.dat] $outputs $start $length]
+        set series {}
+        set column 2
+        foreach name $outputs {
+            lappend series [list $data 1 $column $name]
+            incr column
+        }
+        lappend panels [list -title "BQ500 LO outputs at $corner, $title kick" \
+            -ylabel "differential (V)" -xrange [list 0 $window_ns] -yrange {-0.6 0.6} \
+            -key {bottom right} -vmarks [list {1 kick} [list [dict get $figures lock_${sign}_ns] lock]] \
+            -series $series]
+    }
+    plot::stack $png "time after the enable edge (ns)" $panels 200000
+}
+
+# Cell and view of each netlist that signoff wrote for the run.
+proc startup::views {out} {
+    set views {}
+    foreach path [lsort [glob -nocomplain -directory [file join $out netlists] *.spice]] {
+        set name [file tail $path]
+        if {[regexp {^(\w+)\.schematic\.spice$} $name -> cell]} {
+            lappend views $cell schematic
+        } elseif {[regexp {^(\w+)\.spice$} $name -> cell]} {
+            lappend views $cell "extracted from the layout"
+        }
+    }
+    if {[llength $views] == 0} {
+        error "[file join $out netlists]: no netlist of the run"
+    }
+    return $views
+}
+
+proc startup::table {figures views} {
+    set text [format "%-22s %12s  %s\n" figure value unit]
+    foreach {name unit format} $::startup::figures {
+        append text [format "%-22s %12s  %s\n" $name [format $format [dict get $figures $name]] $unit]
+    }
+    append text "\n"
+    foreach {cell view} $views {
+        append text [format "%-22s %s\n" $cell $view]
+    }
+    return $text
+}
+
 # ---------------------------------------------------------------- record
 proc startup::summary {figures status work} {
     variable config
@@ -148,19 +209,21 @@ proc startup::main {arguments} {
     variable config
     variable corner
     set options [dict merge [dict create \
+        --config $config \
+        --corner $corner \
         --out [file join $root build startup] \
         --results [file join $root runs startup] \
         --png [file join $root doc plots startup.png] \
+        --outputs-png "" \
         --run 1] $arguments]
+    set config [dict get $options --config]
+    set corner [dict get $options --corner]
     set out [dict get $options --out]
     set results [dict get $options --results]
     set work [file join $out spec function $corner]
 
     set status 0
     if {[dict get $options --run]} {
-        if {![file isfile [file join $root build layout bq_quad.gds]]} {
-            error "no build/layout/bq_quad.gds: run make layout first"
-        }
         set label [file tail $out]
         set status [dict get [record::pool::run [file dirname $out] 1 [list [list $label \
             signoff sim $config function --corner $corner --samples 0 --out $out]]] $label]
@@ -173,16 +236,25 @@ proc startup::main {arguments} {
         }
     }
 
-    plot $work [dict get $options --png] $figures
-    set text [summary $figures $status $out]
-    record::write_file [file join $results summary.txt] $text
-
-    set csv "figure,value\n"
-    foreach {name unit format} $::startup::figures {
-        append csv "$name,[dict get $figures $name]\n"
+    puts "function bench at $corner, code 13, $config"
+    puts -nonewline [table $figures [views $out]]
+    if {[dict get $options --png] ne ""} {
+        plot $work [dict get $options --png] $figures
     }
-    record::write_file [file join $results figures.csv] $csv
-    puts -nonewline $text
+    if {[dict get $options --outputs-png] ne ""} {
+        puts "start-up plot: [outputs_plot $work [dict get $options --outputs-png] $figures]"
+    }
+    if {$results ne ""} {
+        record::write_file [file join $results summary.txt] [summary $figures $status $out]
+        set csv "figure,value\n"
+        foreach {name unit format} $::startup::figures {
+            append csv "$name,[dict get $figures $name]\n"
+        }
+        record::write_file [file join $results figures.csv] $csv
+    }
+    if {$status != 0} {
+        error "signoff sim exited $status, see [file dirname $out]/[file tail $out].log"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

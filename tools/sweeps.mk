@@ -15,45 +15,46 @@ SWEEP_BUDGET = $(TCLSH) tools/phase_budget.tcl --work $(SWEEP_WORK)/phase_budget
 
 # Every script runs three ngspice jobs, so the sweeps go one after another
 # even under make -j.
-sweeps:
+sweeps: $(BUILT)
 	cd $(SWEEP_ROOT) && $(SWEEP_CX) && $(SWEEP_CORE) && $(SWEEP_DETUNE)
 
-cx_sweep:
+cx_sweep: $(BUILT)
 	cd $(SWEEP_ROOT) && $(SWEEP_CX)
 
-core_sweep:
+core_sweep: $(BUILT)
 	cd $(SWEEP_ROOT) && $(SWEEP_CORE)
 
-detune:
+detune: $(BUILT)
 	cd $(SWEEP_ROOT) && $(SWEEP_DETUNE)
 
 # ---------------------------------------------------------------- phase mismatch budget
 .PHONY: phase_budget coupling_sweep
 
-phase_budget:
+phase_budget: $(BUILT)
 	cd $(SWEEP_ROOT) && $(SWEEP_BUDGET)
 
-coupling_sweep:
+coupling_sweep: $(BUILT)
 	cd $(SWEEP_ROOT) && $(SWEEP_BUDGET) --mode sweep
 
 # ---------------------------------------------------------------- datasheet records and plots
-# trim_table and startup run signoff sim and take minutes. Plot targets
-# redraw from the tables under runs/ alone, except startup_plot, which
-# needs the waveforms that startup left under build/startup.
+# trim_table and startup run signoff sim and take minutes. Every target
+# that simulates needs the built model and drawn core, BUILT in the
+# Makefile. Plot targets redraw from the tables under runs/ alone, except
+# startup_plot, which needs the waveforms that startup left under
+# build/startup.
 .PHONY: trim_table startup startup_plot phase_noise plots record_tests
 
-trim_table:
+trim_table: $(BUILT)
 	cd $(SWEEP_ROOT) && $(TCLSH) tools/trim_table.tcl && $(TCLSH) tools/plots.tcl freq_vs_code
 
-# Needs make layout once, because the function bench runs the drawn core.
-startup:
+startup: $(BUILT)
 	cd $(SWEEP_ROOT) && $(TCLSH) tools/startup.tcl
 
 startup_plot:
 	cd $(SWEEP_ROOT) && $(TCLSH) tools/startup.tcl --run 0
 
 # Takes f0 from runs/startup/figures.csv.
-phase_noise:
+phase_noise: $(BUILT)
 	cd $(SWEEP_ROOT) && $(TCLSH) tools/phase_noise.tcl
 
 plots:
@@ -66,15 +67,15 @@ record_tests:
 # Two signoff sim runs at a time. The record goes to runs/spread_split.
 .PHONY: spread_split
 
-spread_split:
+spread_split: $(BUILT)
 	cd $(SWEEP_ROOT) && $(TCLSH) tools/spread_split.tcl --work $(SWEEP_ROOT)/build/spread_split --record $(SWEEP_ROOT)/runs/spread_split
 
 # ---------------------------------------------------------------- model records
 # Runs the model bench at tt, ss and ff through signoff sim, then the
-# locking range and lock time on the model with the tt fit. Needs make model.
+# locking range and lock time on the model with the tt fit.
 .PHONY: model_records model_plot
 
-model_records:
+model_records: $(BUILT)
 	cd $(SWEEP_ROOT) && $(TCLSH) tools/model_records.tcl
 
 model_plot:
@@ -89,7 +90,7 @@ MISMATCH_WORK  ?= $(SWEEP_ROOT)/build/mismatch
 
 .PHONY: mismatch mismatch_record mismatch_plot
 
-mismatch:
+mismatch: $(BUILT)
 	cd $(SWEEP_ROOT) && $(TCLSH) tools/mismatch.tcl --first $(MISMATCH_FIRST) --count $(MISMATCH_COUNT) \
 		--work $(MISMATCH_WORK) --results runs/mismatch
 
