@@ -100,9 +100,13 @@ $(LVS): $(wildcard circuit/*.spice)
 	for f in circuit/*.spice; do grep -iv '^cw_' $$f > build/lvs/$$(basename $$f); done
 	cat $(LVS_CELLS:%=build/lvs/%.spice) circuit/bq_quad.spice | grep -iv '^cw_' > $@
 
+# Magic exits 0 when the script stops on an error, so the GDS is removed
+# first and must exist afterwards.
 $(GDS): layout/bq_quad.tcl $(DRAWN)
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_quad.tcl < /dev/null
+	test -s $@
 
 # Always drawn again, because a planted fault's build calls it on a copy
 # whose timestamps need not be ordered.
