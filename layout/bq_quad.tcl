@@ -22,8 +22,8 @@
 # gates of each pair device join on a metal1 line across the row (xpair_p
 # at the top, xpair_n at the bottom) that runs to the drain spine of its
 # net. The top line also takes the xpair_n drains. Device sizes and unit
-# counts are read from circuit/*.spice; a multi-finger transistor is drawn
-# as nf single-finger devices of w/nf in parallel.
+# counts are read from circuit/*.spice. The fingers of a transistor share
+# their diffusion, and the pair and the tails stand in two islands each.
 
 snap internal
 set U 200                  ;# internal units per um
@@ -62,22 +62,12 @@ proc read_subckt {file cell} {
 }
 
 # ---------------------------------------------------------------- devices
-# Each kind: generator, parameters, half width, half height, terminals.
-# A terminal is {local_x local_y layer dir}: layer m1 or m4, dir up or down.
-proc devdef {model w l {style {}}} {
+# Each kind: generator, parameters, half width, half height, terminals and
+# shapes drawn over the cell. A terminal is {local_x local_y layer dir}:
+# layer m1 or m4, dir up or down. A shape is {layer x1 y1 x2 y2}.
+proc devdef {model w l {style {}} {nf 1}} {
     switch -glob $model {
-        *nfet_01v8 - *pfet_01v8 {
-            if {"pair" in $style} { return [pairdef $model $w $l] }
-            set sx [expr {$l / 2.0 + 0.145}]
-            set gy [expr {$w / 2.0 + ([string match *pfet* $model] ? 0.32 : 0.275)}]
-            # drain and source vias sit at the strip ends nearest their
-            # buses, so that the two stubs of a finger run side by side for
-            # as short a length as possible
-            set sy [expr {-max(0.0, $w / 2.0 - 0.25)}]
-            return [list $model [list w $w l $l nf 1] [expr {$l / 2.0 + 0.715}] \
-                [expr {$w / 2.0 + 0.9}] \
-                [list d [list $sx $sy m1 down] g [list 0 $gy m1 up] s [list -$sx $sy m1 down]]]
-        }
+        *nfet_01v8 - *pfet_01v8 { return [fetdef $model $w $l $nf $style] }
         *res_generic_po {
             set hy [expr {$l / 2.0 + 1.075}]
             return [list $model [list w $w l $l] [expr {$w / 2.0 + 0.565}] [expr {$l / 2.0 + 2.8}] \
@@ -97,18 +87,46 @@ proc devdef {model w l {style {}}} {
     error "no drawing for $model"
 }
 
-# Pair finger: the drain strip carries metal1 at its top end only and the
-# source strip at its bottom end only, so that the two strips do not face
-# each other in metal1, and the drain leaves upwards and the source
-# downwards. The gate contacts carry li only; the gate lines of the row
-# add the contact that each finger uses.
-proc pairdef {model w l} {
-    set sx [expr {$l / 2.0 + 0.145}]
-    set sy [expr {$w / 2.0 - 0.25}]
-    set gy [expr {$w / 2.0 + 0.275}]
-    return [list $model [list w $w l $l nf 1 viadrn -1 viasrc +1 viagate 0] [expr {$l / 2.0 + 0.715}] \
-        [expr {$w / 2.0 + 0.9}] \
-        [list d [list -$sx $sy m1 up] g [list 0 $gy m1 up] s [list $sx -$sy m1 down]]]
+# The NF fingers of a transistor share one diffusion, whose strips 0 to NF
+# run from left to right. The odd strips lie between two gates and take
+# the drain, or the source of a pair, so that the timing nodes and the
+# bank plates carry the smaller junction. Each strip drops its own stub,
+# at the end nearest its bus. A pair's drains leave upwards and its
+# sources downwards, and their strips carry metal1 at that end only, so
+# that the strips do not face each other in metal1. The gate contacts
+# carry li only, and the stubs or the pair's gate lines add the contacts
+# on the side they use.
+proc fetdef {model w l nf style} {
+    set pair [expr {"pair" in $style}]
+    set side [expr {"bottom" in $style || "flip" in $style ? -1 : 1}]
+    # the generator stretches the finger pitch of a short gate to 0.185 um
+    # and contacts such gates on alternate sides
+    set he [expr {$nf > 1 ? ceil(max($l, 0.185) * 100 - 1e-6) / 200.0 : $l / 2.0}]
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    set dx [expr {2 * $he + 0.29}]
+    set gy [expr {$side * ($w / 2.0 + ([string match *pfet* $model] ? 0.32 : 0.275))}]
+    set sy [expr {max(0.0, $w / 2.0 - 0.25)}]
+    set terms {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set t [expr {($i % 2) == $pair ? "s" : "d"}]
+        set up [expr {$pair ? $t eq "d" : $side < 0}]
+        lappend terms $t$i [list [expr {($i - $nf / 2.0) * $dx}] [expr {$up ? $sy : -$sy}] m1 \
+            [expr {$up ? "up" : "down"}]]
+    }
+    # finger 0 has its contact at the bottom; a poly bar on the side of
+    # the stubs joins the fingers contacted on the other side
+    for {set k 0} {$k < $nf} {incr k} {
+        if {$alternate && ($k % 2 == 0) != ($side < 0)} continue
+        lappend terms g$k [list [expr {($k + 0.5 - $nf / 2.0) * $dx}] $gy m1 [expr {$side > 0 ? "up" : "down"}]]
+    }
+    set shapes {}
+    if {$alternate} {
+        set x [expr {($nf - 1) * $dx / 2.0 + $l / 2.0}]
+        lappend shapes [list poly -$x [expr {$gy - $side * 0.165}] $x $gy]
+    }
+    set params [list w $w l $l nf $nf viagate 0]
+    if {$pair} { lappend params viadrn -1 viasrc +1 }
+    return [list $model $params [expr {($nf * $dx + 1.14) / 2.0}] [expr {$w / 2.0 + 0.9}] $terms $shapes]
 }
 
 set made [dict create]
@@ -133,13 +151,13 @@ proc celldef {gen params} {
 # put ROW SIDE MODEL W L NETS: NETS pairs terminal names (d g s, a b, t b)
 # with nets. Side I grows left of the axis and is flipped, Q grows right.
 # EXTRA flip turns the terminals upside down, and AT places the device at
-# that x, clear of the row's cursor, DY lower or higher in its row.
-set rows {}
+# that x, clear of the row's cursor, DY lower or higher in its row. NF is
+# the transistor's finger count and W the width of one finger.
 set devices {}
-proc put {row side model w l nets {extra {}} {at {}} {dy 0}} {
-    global cursor rows devices lastkey
+proc put {row side model w l nets {extra {}} {at {}} {dy 0} {nf 1}} {
+    global cursor devices lastkey
     set w [expr {double($w)}]; set l [expr {double($l)}]
-    lassign [devdef $model $w $l $extra] gen params hw hh terms
+    lassign [devdef $model $w $l $extra $nf] gen params hw hh terms shapes
     # a pair finger's gate joins a gate line of the row instead of a bus,
     # and so does the drain of a finger whose drain net is the top line's
     if {"top" in $extra || "bottom" in $extra} {
@@ -148,32 +166,29 @@ proc put {row side model w l nets {extra {}} {at {}} {dy 0}} {
     }
     if {"online" in $extra} { set nets [dict remove $nets d] }
     if {"pair" in $extra && "tie" in $extra} { set nets [dict remove $nets g] }
-    if {$extra in {flip edge}} {
+    if {"flip" in $extra && [string match *res* $model]} {
         set flipped {}
         foreach {t term} $terms {
             lassign $term lx ly layer dir
-            set term [list $lx [expr {-$ly}] $layer [expr {$dir eq "up" ? "down" : "up"}]]
-            # an edge finger takes its drain and source stubs to the cell
-            # edges, where the next finger's stub of the same net meets them
-            if {$extra eq "edge" && $t in {d s}} {
-                set term [list [expr {$lx > 0 ? $hw : -$hw}] {*}[lrange $term 1 end] $lx]
-            }
-            lappend flipped $t $term
+            lappend flipped $t [list $lx [expr {-$ly}] $layer [expr {$dir eq "up" ? "down" : "up"}]]
         }
         set terms $flipped
     }
-    if {$at ne ""} {
-        lappend devices [list $row $side $gen $params $at $hh $terms $nets $extra $dy]
-        return
+    # every strip and gate contact of a transistor takes its terminal's net
+    set bound {}
+    foreach {t term} $terms {
+        set n [string index $t 0]
+        if {[dict exists $nets $n]} { lappend bound $t [dict get $nets $n] }
     }
-    if {![info exists cursor($row,$side)]} { set cursor($row,$side) 0; set lastkey($row,$side) "" }
-    if {[lsearch $rows $row] < 0} { lappend rows $row }
-    set key "$gen $params"
-    set gap [expr {$lastkey($row,$side) eq $key || $lastkey($row,$side) eq "" ? 0 : 2.0}]
-    set uc [expr {$cursor($row,$side) + $gap + $hw}]
-    set cursor($row,$side) [expr {$uc + $hw}]
-    set lastkey($row,$side) $key
-    lappend devices [list $row $side $gen $params $uc $hh $terms $nets $extra 0]
+    if {$at eq ""} {
+        if {![info exists cursor($row,$side)]} { set cursor($row,$side) 0; set lastkey($row,$side) "" }
+        set key "$gen [dict remove $params nf]"
+        set gap [expr {$lastkey($row,$side) eq $key || $lastkey($row,$side) eq "" ? 0 : 2.0}]
+        set at [expr {$cursor($row,$side) + $gap + $hw}]
+        set cursor($row,$side) [expr {$at + $hw}]
+        set lastkey($row,$side) $key
+    }
+    lappend devices [list $row $side $gen $params $at $hh $terms $bound $extra $dy $shapes]
 }
 proc gap {row side um} { global cursor; set cursor($row,$side) [expr {$cursor($row,$side) + $um}] }
 
@@ -186,15 +201,16 @@ proc mapnets {devs name map side} {
     return $m
 }
 
-# A netlist device, split into its fingers.
-proc netdev {row side devs name map {extra {}}} {
+# A netlist device, a transistor in islands of FINGERS fingers.
+proc netdev {row side devs name map {extra {}} {fingers 0}} {
     lassign [dict get $devs $name] nets model par
     set m [mapnets $devs $name $map $side]
     set w [dict get $par w]; set l [dict get $par l]
     set nf [expr {[dict exists $par nf] ? [dict get $par nf] : 1}]
+    if {!$fingers} { set fingers $nf }
     switch -glob $model {
         *fet* { set t [list d [lindex $m 0] g [lindex $m 1] s [lindex $m 2]]
-                for {set f 0} {$f < $nf} {incr f} { put $row $side $model [expr {double($w) / $nf}] $l $t $extra } }
+                put $row $side $model [expr {double($w) / $nf}] $l $t $extra {} 0 $fingers }
         *res* { put $row $side $model $w $l [list a [lindex $m 0] b [lindex $m 1]] $extra }
     }
 }
@@ -220,34 +236,19 @@ set couplemap  {i_p i_p i_n i_n q_p q_p q_n q_n si_p si_p si_n si_n sq_p sq_p sq
 proc draw_core {side} {
     global core coremap
     set map $coremap($side)
-    # pair: fingers of pair_p and pair_n interdigitated, dummies at the ends
-    lassign [dict get $core xpair_p] nets model par
-    set fw [expr {double([dict get $par w]) / [dict get $par nf]}]; set fl [dict get $par l]
-    dummy nmos $side $model $fw $fl pair
-    set one [dict create]
-    foreach n {xpair_p xpair_n} {
-        lassign [dict get $core $n] nets model par
-        dict set one $n [dict create {*}[list nets $nets model $model par [dict replace $par nf 1 w $fw]]]
-    }
-    for {set f 0} {$f < [dict get $par nf]} {incr f} {
-        foreach n {xpair_p xpair_n} {
-            dict set core ${n}_f [list [dict get $one $n nets] [dict get $one $n model] [dict get $one $n par]]
-            netdev nmos $side $core ${n}_f $map [expr {$n eq "xpair_p" ? {pair top} : {pair bottom online}}]
+    # pair and tails: each device in two islands of half its fingers, p n
+    # n p about a common centroid, dummies at the ends
+    foreach {a b extra} {xpair_p xpair_n pair xtail_p xtail_n {}} {
+        lassign [dict get $core $a] nets model par
+        set nf [dict get $par nf]
+        set fw [expr {double([dict get $par w]) / $nf}]; set fl [dict get $par l]
+        dummy nmos $side $model $fw $fl $extra
+        foreach n [list $a $b $b $a] {
+            set style [expr {$extra eq "" ? "" : ($n eq $a ? {pair top} : {pair bottom online})}]
+            netdev nmos $side $core $n $map $style [expr {$nf / 2}]
         }
+        dummy nmos $side $model $fw $fl $extra
     }
-    dummy nmos $side $model $fw $fl pair
-    # tails, each in its fingers, p n n p for every two fingers
-    lassign [dict get $core xtail_p] nets model par
-    set tw [expr {double([dict get $par w]) / [dict get $par nf]}]; set tl [dict get $par l]
-    dummy nmos $side $model $tw $tl
-    set order {}
-    for {set f 0} {$f < [dict get $par nf]} {incr f 2} { lappend order xtail_p xtail_n xtail_n xtail_p }
-    foreach n $order {
-        lassign [dict get $core $n] nets model par
-        dict set core ${n}_f [list $nets $model [dict replace $par nf 1 w $tw]]
-        netdev nmos $side $core ${n}_f $map
-    }
-    dummy nmos $side $model $tw $tl
     # loads: each in four series segments, interleaved, dummies at the ends.
     # The drain and vdd ends of each chain sit at the bottom of the row,
     # next to the pair, so that the drain stub is short, and the drain end
@@ -289,13 +290,11 @@ proc draw_bank {side} {
 }
 
 # ---------------------------------------------------------------- switch row
-# Each bit's switch fingers stand right under the bit's MIM columns,
-# flipped so that their plate terminals point up and land on the plate
-# lines below the block. The bit's bias resistors stand under its fingers,
-# centred on finger edges of their own plates, where their stubs rise to
-# the plate lines beside the fingers' stubs. A switch of fewer than four
-# fingers has its edges too close for two resistors, so they abut, each
-# 0.05 um off its edge.
+# Each bit's switch stands right under the bit's MIM columns, flipped so
+# that its plate strips point up and land on the plate lines below the
+# block. The bit's bias resistors hang below it, one beside each end,
+# where their stubs rise to the plate lines clear of the strips.
+set resgap 0.3
 proc switch_fingers {bit} {
     global trim
     lassign [dict get $trim xswitch$bit] nets model par
@@ -303,11 +302,11 @@ proc switch_fingers {bit} {
     return [list $model [expr {double([dict get $par w]) / $nf}] [dict get $par l] $nf]
 }
 proc bit_width {bit} {
-    global trim
+    global trim resgap
     lassign [switch_fingers $bit] model w l nf
     lassign [dict get $trim xbias_a$bit] nets rmodel par
     set rw [lindex [devdef $rmodel [dict get $par w] [dict get $par l]] 2]
-    return [expr {max(2 * $nf * [lindex [devdef $model $w $l] 2], 4 * $rw)}]
+    return [expr {2 * ([lindex [devdef $model $w $l flip $nf] 2] + $resgap + $rw)}]
 }
 proc group_width {bits} {
     set width -2.0
@@ -315,7 +314,7 @@ proc group_width {bits} {
     return $width
 }
 proc draw_switches {side} {
-    global trim trimmap bankx bankorder cursor lastkey
+    global trim trimmap bankx bankorder cursor resgap
     foreach bits $bankorder {
         set start [expr {$bankx($side,$bits) - [group_width $bits] / 2.0}]
         if {[info exists cursor(switch,$side)]} {
@@ -323,29 +322,18 @@ proc draw_switches {side} {
         }
         foreach bit $bits {
             lassign [switch_fingers $bit] model w l nf
-            lassign [devdef $model $w $l] gen params hw hh
-            set first [expr {$start + ([bit_width $bit] - 2 * $nf * $hw) / 2.0}]
-            set cursor(switch,$side) $first
-            set lastkey(switch,$side) ""
-            # fingers alternate drain and source, so that neighbours share
-            # their stubs and no two plates' stubs run side by side
+            lassign [devdef $model $w $l flip $nf] gen params hw hh
+            set centre [expr {$start + [bit_width $bit] / 2.0}]
             lassign [mapnets $trim xswitch$bit $trimmap($side) $side] drain gate source
-            for {set f 0} {$f < $nf} {incr f} {
-                set order [expr {$f % 2 ? [list $source $drain] : [list $drain $source]}]
-                put switch $side $model $w $l [list d [lindex $order 0] g $gate s [lindex $order 1]] edge
-            }
-            # plate_a on the first inner edge, plate_b on the first or last
-            set nudge [expr {$nf < 4 ? 0.05 : 0}]
-            set xa [expr {$first + 2 * $hw - $nudge}]
-            set xb [expr {$nf < 4 ? $first + $nudge : $first + 2 * $nf * $hw}]
-            foreach name [list xbias_a$bit xbias_b$bit] x [list $xa $xb] {
+            put switch $side $model $w $l [list d $drain g $gate s $source] flip $centre 0 $nf
+            foreach name [list xbias_a$bit xbias_b$bit] x [list -1 1] {
                 lassign [dict get $trim $name] nets rmodel par
                 set m [mapnets $trim $name $trimmap($side) $side]
-                put switch $side $rmodel [dict get $par w] [dict get $par l] \
-                    [list a [lindex $m 0] b [lindex $m 1]] flip $x [expr {-2 * $hh - 1.0}]
+                put switch $side $rmodel [dict get $par w] [dict get $par l] [list a [lindex $m 0] b [lindex $m 1]] \
+                    flip [expr {$centre + $x * ($hw + $resgap)}] [expr {-2 * $hh - 1.0}]
             }
-            set start [expr {$start + [bit_width $bit] + 2.0}]
-            set cursor(switch,$side) [expr {$start - 2.0}]
+            set cursor(switch,$side) [expr {$start + [bit_width $bit]}]
+            set start [expr {$cursor(switch,$side) + 2.0}]
         }
     }
 }
@@ -672,7 +660,7 @@ cellname create bq_quad
 load bq_quad
 box values 0 0 0 0
 foreach d $devices {
-    lassign $d row side gen params uc hh terms nets extra dy
+    lassign $d row side gen params uc hh terms nets extra dy shapes
     set x [wx $side $uc 0]; set y [expr {$rowy($row) + $dy}]
     # the switch row hangs from its top edge
     if {$row eq "switch"} { set y [expr {$rowy($row) + $rowhh($row) - $hh + $dy}] }
@@ -682,6 +670,10 @@ foreach d $devices {
         if {$side eq "I"} { getcell $cell h child 0 0 parent [u $x] [u $y]
         } else {            getcell $cell child 0 0 parent [u $x] [u $y] }
     }
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        rect $layer [wx $side $uc $x1] [expr {$y + $y1}] [wx $side $uc $x2] [expr {$y + $y2}]
+    }
     # stubs
     foreach {t net} $nets {
         lassign [dict get $terms $t] lx ly layer dir
@@ -689,36 +681,26 @@ foreach d $devices {
         set by [busy {*}[split [busrow $row $dir] ,] $track([busrow $row $dir],$net)]
         # stubs run past both of their vias, for the enclosures
         set e [expr {$by > $sy ? 0.16 : -0.16}]
-        set e2 [expr {$by > $sy ? 0.21 : -0.21}]
         if {$layer eq "m1"} {
-            if {$t eq "g"} {
-                # both gate contacts get a metal1 pad, for area and enclosure
+            if {[string match g* $t]} {
+                rect mcon [expr {$sx - 0.085}] [expr {$sy - 0.085}] [expr {$sx + 0.085}] [expr {$sy + 0.085}]
                 rect metal1 [expr {$sx - 0.25}] [expr {$sy - 0.13}] [expr {$sx + 0.25}] [expr {$sy + 0.13}]
-                rect metal1 [expr {$sx - 0.25}] [expr {$y - $ly - 0.13}] [expr {$sx + 0.25}] [expr {$y - $ly + 0.13}]
             } else {
-                # an edge finger's via sits on its strip and a metal2
-                # bridge carries it to the stub
-                set vx $sx
-                if {[llength [dict get $terms $t]] > 4} {
-                    set vx [wx $side $uc [lindex [dict get $terms $t] 4]]
-                    rect metal2 [expr {min($vx, $sx) - 0.13}] [expr {$sy - 0.16}] [expr {max($vx, $sx) + 0.13}] [expr {$sy + 0.16}]
-                }
-                rect metal1 [expr {$vx - 0.13}] [expr {$sy - 0.16}] [expr {$vx + 0.13}] [expr {$sy + 0.16}]
+                rect metal1 [expr {$sx - 0.13}] [expr {$sy - 0.16}] [expr {$sx + 0.13}] [expr {$sy + 0.16}]
             }
             rect metal2 [expr {$sx - 0.13}] [expr {$sy - $e}] [expr {$sx + 0.13}] [expr {$by + $e}]
             rect metal2 [expr {$sx - 0.16}] [expr {$by - 0.21}] [expr {$sx + 0.16}] [expr {$by + 0.21}]
-            if {$t eq "g"} { set vx $sx }
-            rect via1 [expr {$vx - 0.13}] [expr {$sy - 0.13}] [expr {$vx + 0.13}] [expr {$sy + 0.13}]
+            rect via1 [expr {$sx - 0.13}] [expr {$sy - 0.13}] [expr {$sx + 0.13}] [expr {$sy + 0.13}]
             rect via2 [expr {$sx - 0.16}] [expr {$by - 0.16}] [expr {$sx + 0.16}] [expr {$by + 0.16}]
         } else {
             rect metal4 [expr {$sx - 0.2}] $sy [expr {$sx + 0.2}] [expr {$by + 2 * $e}]
             rect via3 [expr {$sx - 0.16}] [expr {$by - 0.16}] [expr {$sx + 0.16}] [expr {$by + 0.16}]
         }
     }
-    # source and drain on one bus: bridge their via pads
-    if {[dict exists $nets d] && [dict get $nets d] eq [dict get $nets s] && "pair" ni $extra} {
-        set by [busy $row down $track($row,down,[dict get $nets d])]
-        set sdx [expr {[dict get $params l] / 2.0 + 0.145}]
+    # source and drain of a dummy on one bus: bridge their via pads
+    if {[dict exists $nets s0] && [dict get $nets s0] eq [dict get $nets d1] && "pair" ni $extra} {
+        set by [busy $row down $track($row,down,[dict get $nets s0])]
+        set sdx [lindex [dict get $terms d1] 0]
         rect metal2 [wx $side $uc -$sdx] [expr {$by - 0.21}] [wx $side $uc $sdx] [expr {$by + 0.21}]
     }
     # a dummy nfet ties its source strip to its guard ring, in li
@@ -730,7 +712,7 @@ foreach d $devices {
     # a pair dummy ties its gate to the top side of its guard ring, in li,
     # to keep the gate lines clear
     if {"tie" in $extra && "pair" in $extra} {
-        set gy [lindex [dict get $terms g] 1]
+        set gy [lindex [dict get $terms g0] 1]
         rect locali [wx $side $uc -0.085] [expr {$y + $gy}] [wx $side $uc 0.085] [expr {$y + $hh - 0.1}]
     }
     # the well tie: the outer ring side of the last pfet, to its source strip
@@ -744,16 +726,17 @@ foreach d $devices {
 foreach d $devices {
     lassign $d row side gen params uc hh terms nets extra
     if {"pair" ni $extra || $gen eq ""} continue
-    set y $rowy($row)
-    set gatey [lindex [dict get $terms g] 1]
-    lassign [dict get $terms d] dx dy
-    if {"top" in $extra} { lappend gates($side,top) [wx $side $uc 0] [lindex $extra end]
-    } elseif {"bottom" in $extra} { lappend gates($side,bottom) [wx $side $uc 0] [lindex $extra end] }
-    if {"online" in $extra} { lappend drainpads($side) [wx $side $uc $dx] [expr {$y + $dy}] }
+    set pos [lsearch -inline {top bottom} [lindex $extra 1]]
+    foreach {t term} $terms {
+        lassign $term lx ly
+        set x [wx $side $uc $lx]
+        if {[string match g* $t] && $pos ne ""} { lappend gates($side,$pos) $x [lindex $extra end]; set gatey $ly }
+        if {[string match d* $t] && "online" in $extra} { lappend drainpads($side) $x [expr {$rowy($row) + $ly}] }
+    }
 }
 foreach key [array names gates] {
     lassign [split $key ,] side pos
-    set gy [expr {$rowy(nmos) + ($pos eq "top" ? 1 : -1) * $gatey}]
+    set gy [expr {$rowy(nmos) + ($pos eq "top" ? 1 : -1) * abs($gatey)}]
     set xs {}
     foreach {x net} $gates($key) {
         rect mcon [expr {$x - 0.085}] [expr {$gy - 0.085}] [expr {$x + 0.085}] [expr {$gy + 0.085}]
