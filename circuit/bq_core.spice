@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------
 * bq_core.spice     Source-coupled multivibrator core with tails
 * ------------------------------------------------------------------------
-* Junction rule: 0.29 um of diffusion beside each finger, the drain on the
-* inner strips and the source on the outer ones unless noted.
+* Transistor junctions are the drawn values of layout/bq_quad.tcl. Each
+* device stands in two islands of half its fingers in shared diffusion.
 
 .subckt bq_core d_p d_n s_p s_n kick_p kick_n vbn vdd vss
 
@@ -12,22 +12,24 @@ xload_p vdd d_p sky130_fd_pr__res_generic_po w=5.6 l=159
 xload_n vdd d_n sky130_fd_pr__res_generic_po w=5.6 l=159
 
 * ---------------------------------------------------------------- pair
-* 40/0.15 switches 0.32 mA with gm R near 5. The timing node takes the inner
-* strips, so its junction is the smaller one.
+* 40/0.15 switches 0.32 mA with gm R near 5. The timing node takes the four
+* strips between gates (0.33 um), the drain the six others (two 0.31 um
+* ends and one inner strip in each island).
 xpair_p d_p d_n s_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
-+ ad=7.25 as=5.8 pd=52.9 ps=42.32
++ ad=9.5 as=6.6 pd=63.8 ps=42.64
 xpair_n d_n d_p s_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
-+ ad=7.25 as=5.8 pd=52.9 ps=42.32
++ ad=9.5 as=6.6 pd=63.8 ps=42.64
 
 * ---------------------------------------------------------------- tails
 * 26/1.5 draws what 13/0.5 (1.625 mirror units) drew at tt, within 0.4 %,
 * with a third of its current mismatch. The 13/0.5 tails were the largest
 * part of the quadrature phase sigma (runs/coupling). The longer channel
 * tracks the 0.5 um mirror diode to +3.7 % at ss and -2.3 % at ff.
+* The timing node takes the middle strip of each island (0.29 um).
 xtail_p s_p vbn vss vss sky130_fd_pr__nfet_01v8 w=26 l=1.5 nf=4
-+ ad=3.77 as=5.655 pd=27.16 ps=40.74
++ ad=3.77 as=7.54 pd=27.16 ps=54.32
 xtail_n s_n vbn vss vss sky130_fd_pr__nfet_01v8 w=26 l=1.5 nf=4
-+ ad=3.77 as=5.655 pd=27.16 ps=40.74
++ ad=3.77 as=7.54 pd=27.16 ps=54.32
 
 * ---------------------------------------------------------------- timing capacitor
 * 10 unit cells of 2.75 x 2.75 um (16.8 fF) set the code-0 period with the
