@@ -6,7 +6,7 @@ CONFIG ?= signoff/bq_lo.toml
 CORNER ?= tt
 
 .PHONY: all function test check-generated trim-netlist schematic-top signoff bias stress blocks crossings
-.PHONY: layout lvs-netlist layout-png quad-signoff model
+.PHONY: layout lvs-netlist layout-png quad-signoff model extracted junctions mim_unit
 
 all: test
 
@@ -15,7 +15,7 @@ function:
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 # ---------------------------------------------------------------- unit tests
-test: check-generated model
+test: check-generated model junctions mim_unit
 	tclsh tests/bq_post.test
 	tclsh tests/sweeps.test
 	tclsh tests/phase_budget.test
@@ -25,6 +25,8 @@ test: check-generated model
 	tclsh tests/phase_noise.test
 	tclsh tests/spread_split.test
 	tclsh tests/mismatch.test
+	tclsh tests/junctions.test
+	tclsh tests/mim_unit.test
 	python3 -m pytest -q tests
 
 # ---------------------------------------------------------------- generated netlists
@@ -82,5 +84,15 @@ layout-png:
 
 quad-signoff: layout
 	signoff run signoff/bq_quad.toml --only drc,lvs
+
+# ---------------------------------------------------------------- drawn against schematic
+extracted: layout
+	signoff extract signoff/bq_quad.toml bq_quad
+
+junctions: extracted
+	tclsh tools/junctions.tcl bq_quad build/extracted/bq_quad.spice circuit/bq_quad.spice $(LVS_CELLS:%=circuit/%.spice)
+
+mim_unit:
+	tclsh tools/mim_unit.tcl
 
 -include tools/sweeps.mk

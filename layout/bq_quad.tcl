@@ -26,6 +26,7 @@
 # their diffusion, and the pair and the tails stand in two islands each.
 
 snap internal
+source layout/mim_unit.tcl
 set U 200                  ;# internal units per um
 set pitch 0.7              ;# bus track pitch, um
 set busw 0.4               ;# bus width, um
@@ -80,8 +81,9 @@ proc devdef {model w l {style {}} {nf 1}} {
                 [list a [list 0 $hy m1 up] b [list 0 -$hy m1 down]]]
         }
         *cap_mim_m3_1 {
-            return [list $model [list w $w l $l] 2.95 2.1 \
-                [list t [list -0.73 0 m4 down] b [list 2.045 0 m4 down]]]
+            global mim
+            return [list $model [list w $w l $l] $mim(half_width) $mim(half_height) \
+                [list t [list $mim(top_x) 0 m4 down] b [list $mim(bottom_x) 0 m4 down]]]
         }
     }
     error "no drawing for $model"
@@ -356,10 +358,6 @@ proc draw_divider {side} {
 # leaves the block at its top on the pad line; runs with dir down leave at
 # its bottom, the lowest on the pad line and the others on bypass tracks
 # beside it.
-# The pitches keep every MIM layer 1.34 um from the neighbouring bottom plates
-# (capm.11), since the cap sits off-centre in its plate.
-set colpitch 5.8
-set rowpitch 4.3
 
 # A bypass track stands 1.5 um from the pad line, against 0.75 um at the
 # least, to halve its coupling to the run it passes. Columns hold one
@@ -372,7 +370,7 @@ proc unitsof {devs pattern} {
     return [lsort -dictionary [dict keys $devs $pattern]]
 }
 proc draw_block {side} {
-    global core coremap trim trimmap couple couplemap devices colpitch rowpitch blockhh blocklines bankx bankorder
+    global core coremap trim trimmap couple couplemap devices colpitch rowpitch blockhh blocklines bankx bankorder mim
     # coupling paths on the axis, the path that quadrature pairs with the
     # other side's innermost path innermost
     set paths [expr {$side eq "I" ? {xcrossed_p xcrossed_n} : {xdirect_p xdirect_n}}]
@@ -482,18 +480,19 @@ proc draw_block {side} {
                 incr row
             }
             if {$ylow eq ""} { set ylow [lindex $ys 0] }
-            set y1 [expr {[lindex $ys 0] - 1.515}]; set y2 [expr {[lindex $ys end] + 1.515}]
-            set px [expr {$uc + 2.045}]
+            set y1 [expr {[lindex $ys 0] - $mim(pad_end)}]; set y2 [expr {[lindex $ys end] + $mim(pad_end)}]
+            set px [expr {$uc + $mim(bottom_x)}]
+            set p1 [expr {$px - $mim(pad_half)}]; set p2 [expr {$px + $mim(pad_half)}]
             if {$dir eq "up"} {
-                lappend blocklines [list $side metal4 [expr {$px - 0.24}] $y1 [expr {$px + 0.24}] $hh]
+                lappend blocklines [list $side metal4 $p1 $y1 $p2 $hh]
                 set lx $px
             } elseif {$track == 0} {
-                lappend blocklines [list $side metal4 [expr {$px - 0.24}] -$hh [expr {$px + 0.24}] $y2]
+                lappend blocklines [list $side metal4 $p1 -$hh $p2 $y2]
                 set lx $px
             } else {
                 set lx [expr {$px + 1.5 * $track}]
                 set y0 [lindex $ys 0]
-                lappend blocklines [list $side metal4 [expr {$px - 0.24}] $y1 [expr {$px + 0.24}] $y2]
+                lappend blocklines [list $side metal4 $p1 $y1 $p2 $y2]
                 lappend blocklines [list $side metal4 $px [expr {$y0 - 0.2}] [expr {$lx + 0.15}] [expr {$y0 + 0.2}]]
                 lappend blocklines [list $side metal4 [expr {$lx - 0.15}] -$hh [expr {$lx + 0.15}] [expr {$y0 + 0.2}]]
             }
@@ -503,10 +502,11 @@ proc draw_block {side} {
             incr n
         }
         # the strap: dummy columns tie theirs to vss below the block
-        set sx [expr {$uc - 0.73}]
+        set sx [expr {$uc + $mim(top_x)}]
         set sdir [expr {$strap eq "vss" ? "down" : "up"}]
-        lappend blocklines [list $side metal4 [expr {$sx - 0.3}] [expr {$sdir eq "up" ? $ylow - 1.18 : -$hh}] \
-            [expr {$sx + 0.3}] [expr {$sdir eq "up" ? $hh : $ylow + ($used - 1) * $rowpitch + 1.18}]]
+        lappend blocklines [list $side metal4 [expr {$sx - $mim(strap_half)}] \
+            [expr {$sdir eq "up" ? $ylow - $mim(strap_end) : -$hh}] [expr {$sx + $mim(strap_half)}] \
+            [expr {$sdir eq "up" ? $hh : $ylow + ($used - 1) * $rowpitch + $mim(strap_end)}]]
         lappend terms t$n [list $sx [expr {$sdir eq "up" ? $hh : -$hh}] m4 $sdir]
         lappend nets t$n $strap
         incr n
