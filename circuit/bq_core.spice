@@ -56,20 +56,22 @@ xkick_n s_n kick_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 * ---------------------------------------------------------------- wire loads
 * Extracted from the drawn core (runs/layout), and left out of the LVS
 * netlist only. The trim and mismatch rows run on the schematic and must see
-* the circuit as drawn. The timing nodes carry the MIM bottom plates of the
-* timing and coupling units, and each timing unit about 2 fF between its
-* plates beside the model's value.
-cw_d_p   d_p vss 22.4f
-cw_d_n   d_n vss 18.7f
-cw_d     d_p d_n 6.0f
-cw_s_p   s_p vss 33.8f
-cw_s_n   s_n vss 33.9f
-cw_s     s_p s_n 24.1f
-cw_ds_p  d_p s_p 3.6f
-cw_ds_n  d_n s_n 2.9f
-cw_dp_sn d_p s_n 1.4f
-cw_dn_sp d_n s_p 0.7f
-cw_sp_b  s_p vbn 2.2f
+* the circuit as drawn. The extraction puts 0.64 fF between the plates of
+* every MIM unit that the kit's Magic technology file adds by placing the
+* MIM plane last in its plane order (tools/mim_unit.tcl), so each value
+* between two nets is less 0.64 fF for every unit between them. About
+* 0.43 fF of edge fringe a unit stays.
+cw_d_p   d_p vss 17.2f
+cw_d_n   d_n vss 15.4f
+cw_d     d_p d_n 5.0f
+cw_s_p   s_p vss 26.7f
+cw_s_n   s_n vss 23.7f
+cw_s     s_p s_n 14.8f
+cw_ds_p  d_p s_p 2.9f
+cw_ds_n  d_n s_n 2.6f
+cw_dp_sn d_p s_n 0.9f
+cw_dn_sp d_n s_p 0.6f
+cw_sp_b  s_p vbn 2.1f
 cw_sn_b  s_n vbn 1.8f
 
 .ends bq_core

@@ -55,13 +55,15 @@ xcrossed_n9 q_n si_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 
 * ---------------------------------------------------------------- wire loads
 * Extracted from the drawn core (runs/layout), and left out of the LVS
-* netlist only. Each path carries about 1.1 fF a unit beside the model's value.
-cw_direct_p  i_p sq_p 11.1f
-cw_direct_n  i_n sq_n 11.2f
-cw_crossed_p q_p si_n 11.2f
-cw_crossed_n q_n si_p 11.1f
+* netlist only, less 0.64 fF a unit that the kit's Magic technology file
+* adds between the plates through its plane order (tools/mim_unit.tcl).
+* Each path carries about 0.47 fF a unit beside the model's value.
+cw_direct_p  i_p sq_p 4.7f
+cw_direct_n  i_n sq_n 4.8f
+cw_crossed_p q_p si_n 4.8f
+cw_crossed_n q_n si_p 4.7f
 cw_i_q       i_p q_p  1.4f
 cw_in_sqp    i_n sq_p 1.8f
-cw_qn_sin    q_n si_n 2.2f
+cw_qn_sin    q_n si_n 2.4f
 
 .ends bq_couple

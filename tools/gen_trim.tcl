@@ -27,16 +27,18 @@ set divider_switch_nf 4
 set plate_bias_model sky130_fd_pr__res_xhigh_po
 set plate_bias_um    40.0
 
-# Extracted wire loads per bit, LSB first, from the drawn bank (runs/layout)
+# Extracted wire loads per bit, LSB first, from the drawn bank (runs/layout),
+# less 0.64 fF for every MIM unit between two nets, which the kit's Magic
+# technology file adds through its plane order (tools/mim_unit.tcl)
 # Plate to vss and to the static trim line and kick, side a and side b
-set plate_vss_a_ff   {2.19 3.13 4.79 9.30 15.53}
-set plate_vss_b_ff   {2.39 3.75 6.09 10.52 18.87}
+set plate_vss_a_ff   {2.52 2.55 3.66 7.53 10.18}
+set plate_vss_b_ff   {2.32 3.42 4.91 7.92 13.64}
 # Timing node to its own plate, beside the units
-set plate_fringe_ff  {0.97 2.18 4.27 8.78 19.30}
+set plate_fringe_ff  {0.33 0.90 1.70 3.64 9.03}
 # Plate a to plate b across the switch
-set plate_link_ff    {0.73 1.42 3.35 6.29 13.50}
+set plate_link_ff    {1.55 1.88 4.28 7.66 15.36}
 # Timing node to the other side's plate
-set plate_cross_ff   {0.00 0.69 0.47 1.50 1.45}
+set plate_cross_ff   {0.00 0.69 0.60 1.78 1.45}
 
 foreach override $argv {
     if {![regexp {^(\w+)=(.*)$} $override -> name value] || ![info exists $name]} {
@@ -149,9 +151,11 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 puts ""
 puts "* ---------------------------------------------------------------- wire loads"
 puts "* Extracted from the drawn bank (runs/layout), and left out of the LVS"
-puts "* netlist only. Each MIM unit carries about 1 fF to its top plate beside"
-puts "* the model's value, so the timing node sees it to the plate. The link"
-puts "* across the switch keeps part of an off bit in circuit."
+puts "* netlist only, less 0.64 fF a MIM unit that the kit's Magic technology"
+puts "* file adds between the plates through its plane order. Each unit keeps"
+puts "* about 0.43 fF of edge fringe to its top plate beside the model's value,"
+puts "* so the timing node sees it to the plate. The link across the switch"
+puts "* keeps part of an off bit in circuit."
 for {set bit 0} {$bit < $bits} {incr bit} {
     puts "cw_plate_a$bit plate_a$bit vss [lindex $plate_vss_a_ff $bit]f"
     puts "cw_plate_b$bit plate_b$bit vss [lindex $plate_vss_b_ff $bit]f"
