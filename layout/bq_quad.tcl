@@ -101,8 +101,8 @@ proc devdef {model w l {style {}} {nf 1}} {
 proc fetdef {model w l nf style} {
     set pair [expr {"pair" in $style}]
     set side [expr {"bottom" in $style || "flip" in $style ? -1 : 1}]
-    # the generator stretches the finger pitch of a short gate to 0.185 um
-    # and contacts such gates on alternate sides
+    # the generator spaces the fingers of a gate under 0.185 um as if it
+    # were that long, and contacts such gates on alternate sides
     set he [expr {$nf > 1 ? ceil(max($l, 0.185) * 100 - 1e-6) / 200.0 : $l / 2.0}]
     set alternate [expr {$nf > 1 && $l < 0.26}]
     set dx [expr {2 * $he + 0.29}]
