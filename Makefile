@@ -15,7 +15,7 @@ BUILT  = $(MODEL) $(GDS) $(LVS)
 DRAWN  = circuit/bq_core.spice circuit/bq_trim.spice circuit/bq_couple.spice
 
 .PHONY: all function test check-generated trim-netlist schematic-top signoff bias stress blocks crossings
-.PHONY: layout lvs-netlist layout-png quad-signoff model pytest-python
+.PHONY: layout lvs-netlist layout-png quad-signoff model pytest-python extracted junctions mim_unit
 
 all: test
 
@@ -27,7 +27,7 @@ function: $(BUILT)
 		--results "" --png "" --outputs-png build/function/startup_outputs.png
 
 # ---------------------------------------------------------------- unit tests
-test: check-generated $(MODEL) build/pytest-python
+test: check-generated $(MODEL) build/pytest-python junctions mim_unit
 	tclsh tests/bq_post.test
 	tclsh tests/sweeps.test
 	tclsh tests/phase_budget.test
@@ -37,6 +37,8 @@ test: check-generated $(MODEL) build/pytest-python
 	tclsh tests/phase_noise.test
 	tclsh tests/spread_split.test
 	tclsh tests/mismatch.test
+	tclsh tests/junctions.test
+	tclsh tests/mim_unit.test
 	$$(cat build/pytest-python) -m pytest -q tests
 
 # The python3 on PATH where it has pytest, else a virtual environment under
@@ -102,7 +104,7 @@ $(LVS): $(wildcard circuit/*.spice)
 
 # Magic exits 0 when the script stops on an error, so the GDS is removed
 # first and must exist afterwards.
-$(GDS): layout/bq_quad.tcl $(DRAWN)
+$(GDS): layout/bq_quad.tcl layout/mim_unit.tcl $(DRAWN)
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_quad.tcl < /dev/null
@@ -118,5 +120,19 @@ layout-png: $(GDS)
 
 quad-signoff: layout
 	signoff run signoff/bq_quad.toml --only drc,lvs
+
+# ---------------------------------------------------------------- drawn against schematic
+EXTRACTED = build/extracted/bq_quad.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) $(LVS)
+	signoff extract signoff/bq_quad.toml bq_quad
+
+junctions: $(EXTRACTED)
+	tclsh tools/junctions.tcl bq_quad $(EXTRACTED) circuit/bq_quad.spice $(LVS_CELLS:%=circuit/%.spice)
+
+mim_unit:
+	tclsh tools/mim_unit.tcl
 
 -include tools/sweeps.mk

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------
 * bq_core.spice     Source-coupled multivibrator core with tails
 * ------------------------------------------------------------------------
-* Junction rule: 0.29 um of diffusion beside each finger, the drain on the
-* inner strips and the source on the outer ones unless noted.
+* Transistor junctions are the drawn values of layout/bq_quad.tcl. Each
+* device stands in two islands of half its fingers in shared diffusion.
 
 .subckt bq_core d_p d_n s_p s_n kick_p kick_n vbn vdd vss
 
@@ -12,22 +12,24 @@ xload_p vdd d_p sky130_fd_pr__res_generic_po w=5.6 l=159
 xload_n vdd d_n sky130_fd_pr__res_generic_po w=5.6 l=159
 
 * ---------------------------------------------------------------- pair
-* 40/0.15 switches 0.32 mA with gm R near 5. The timing node takes the inner
-* strips, so its junction is the smaller one.
+* 40/0.15 switches 0.32 mA with gm R near 5. The timing node takes the four
+* strips between gates (0.33 um), the drain the six others (two 0.31 um
+* ends and one inner strip in each island).
 xpair_p d_p d_n s_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
-+ ad=7.25 as=5.8 pd=52.9 ps=42.32
++ ad=9.5 as=6.6 pd=63.8 ps=42.64
 xpair_n d_n d_p s_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
-+ ad=7.25 as=5.8 pd=52.9 ps=42.32
++ ad=9.5 as=6.6 pd=63.8 ps=42.64
 
 * ---------------------------------------------------------------- tails
 * 26/1.5 draws what 13/0.5 (1.625 mirror units) drew at tt, within 0.4 %,
 * with a third of its current mismatch. The 13/0.5 tails were the largest
 * part of the quadrature phase sigma (runs/coupling). The longer channel
 * tracks the 0.5 um mirror diode to +3.7 % at ss and -2.3 % at ff.
+* The timing node takes the middle strip of each island (0.29 um).
 xtail_p s_p vbn vss vss sky130_fd_pr__nfet_01v8 w=26 l=1.5 nf=4
-+ ad=3.77 as=5.655 pd=27.16 ps=40.74
++ ad=3.77 as=7.54 pd=27.16 ps=54.32
 xtail_n s_n vbn vss vss sky130_fd_pr__nfet_01v8 w=26 l=1.5 nf=4
-+ ad=3.77 as=5.655 pd=27.16 ps=40.74
++ ad=3.77 as=7.54 pd=27.16 ps=54.32
 
 * ---------------------------------------------------------------- timing capacitor
 * 10 unit cells of 2.75 x 2.75 um (16.8 fF) set the code-0 period with the
@@ -54,20 +56,22 @@ xkick_n s_n kick_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 * ---------------------------------------------------------------- wire loads
 * Extracted from the drawn core (runs/layout), and left out of the LVS
 * netlist only. The trim and mismatch rows run on the schematic and must see
-* the circuit as drawn. The timing nodes carry the MIM bottom plates of the
-* timing and coupling units, and each timing unit about 2 fF between its
-* plates beside the model's value.
-cw_d_p   d_p vss 22.4f
-cw_d_n   d_n vss 18.7f
-cw_d     d_p d_n 6.0f
-cw_s_p   s_p vss 33.8f
-cw_s_n   s_n vss 33.9f
-cw_s     s_p s_n 24.1f
-cw_ds_p  d_p s_p 3.6f
-cw_ds_n  d_n s_n 2.9f
-cw_dp_sn d_p s_n 1.4f
-cw_dn_sp d_n s_p 0.7f
-cw_sp_b  s_p vbn 2.2f
+* the circuit as drawn. The extraction puts 0.64 fF between the plates of
+* every MIM unit that the kit's Magic technology file adds by placing the
+* MIM plane last in its plane order (tools/mim_unit.tcl), so each value
+* between two nets is less 0.64 fF for every unit between them. About
+* 0.43 fF of edge fringe a unit stays.
+cw_d_p   d_p vss 17.2f
+cw_d_n   d_n vss 15.4f
+cw_d     d_p d_n 5.0f
+cw_s_p   s_p vss 26.7f
+cw_s_n   s_n vss 23.7f
+cw_s     s_p s_n 14.8f
+cw_ds_p  d_p s_p 2.9f
+cw_ds_n  d_n s_n 2.6f
+cw_dp_sn d_p s_n 0.9f
+cw_dn_sp d_n s_p 0.6f
+cw_sp_b  s_p vbn 2.1f
 cw_sn_b  s_n vbn 1.8f
 
 .ends bq_core
