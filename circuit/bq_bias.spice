@@ -25,8 +25,11 @@ xdiode2 vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
 * ground and never runs to a rail. Keep every switch out of the path from
 * iref to vbn, because body effect turns a pass gate off near 0.85 V at ss,
 * -40 C and 1.7 V, and vbn then creeps for tens of nanoseconds.
-* The one-square poly link only keeps iref and vbn apart as nets.
+* The one-square poly link only keeps iref and vbn apart as nets. Its
+* 0.33 fF of body goes half to each end, as for the loads of bq_core.
 xlink   iref vbn  sky130_fd_pr__res_generic_po w=1 l=1
+xbody_0 iref vss  sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=1.543
+xbody_1 vbn  vss  sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=1.543
 xclamp  vbn  en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 

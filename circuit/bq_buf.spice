@@ -12,6 +12,14 @@
 xload_p vdd out_p sky130_fd_pr__res_generic_po w=2 l=51
 xload_n vdd out_n sky130_fd_pr__res_generic_po w=2 l=51
 
+* ---------------------------------------------------------------- load body capacitance
+* Half of each load's 16.68 fF at each end, from the kit's cap_p2ps with
+* its length stretched for the fringe, as in bq_core.
+xbody_p0 out_p vss sky130_fd_pr__model__parasitic__cap_p2ps w=2 l=39.349
+xbody_p1 vdd   vss sky130_fd_pr__model__parasitic__cap_p2ps w=2 l=39.349
+xbody_n0 out_n vss sky130_fd_pr__model__parasitic__cap_p2ps w=2 l=39.349
+xbody_n1 vdd   vss sky130_fd_pr__model__parasitic__cap_p2ps w=2 l=39.349
+
 * ---------------------------------------------------------------- pair
 xpair_p out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2
 + ad=0.725 as=1.45 pd=5.58 ps=11.16

@@ -248,20 +248,33 @@ proc draw_core {side} {
         netdev nmos $side $core ${n}_f $map
     }
     dummy nmos $side $model $tw $tl
-    # loads: each in four series segments, interleaved, dummies at the ends.
-    # The drain and vdd ends of each chain sit at the bottom of the row,
-    # next to the pair, so that the drain stub is short, and the drain end
-    # is the segment nearest the axis, so that the drain bus is short too.
-    lassign [dict get $core xload_p] nets model par
-    set w [dict get $par w]; set sl [expr {[dict get $par l] / 4.0}]
+    # loads: the netlist's series segments xload_p1.. and xload_n1.., from
+    # the drain, interleaved, dummies at the ends. The drain and vdd ends
+    # of each chain sit at the bottom of the row, next to the pair, so that
+    # the drain stub is short, and the drain end is the segment nearest the
+    # axis, so that the drain bus is short too.
+    set count [llength [lsearch -all -regexp [dict keys $core] {^xload_p\d+$}]]
+    if {$count % 2 || $count != [llength [lsearch -all -regexp [dict keys $core] {^xload_n\d+$}]]} {
+        error "bq_core: the loads need equal, even numbers of segments"
+    }
+    lassign [dict get $core xload_p1] nets model par
+    set w [dict get $par w]; set sl [dict get $par l]
     dummy load $side $model $w $sl
-    foreach k {1 2 3 4} {
+    foreach n {p n} { set lower($n) [dict get $map d_$n] }
+    for {set k 1} {$k <= $count} {incr k} {
         foreach n {p n} {
-            set chain [list [dict get $map d_$n] "$side.load${n}_3" "$side.load${n}_2" "$side.load${n}_1" vdd]
-            set lower [lindex $chain [expr {$k - 1}]]; set upper [lindex $chain $k]
-            if {$k % 2} { put load $side $model $w $sl [list a $upper b $lower]
-            } else {      put load $side $model $w $sl [list a $lower b $upper] }
+            lassign [dict get $core xload_$n$k] nets model par
+            set ends [mapnets $core xload_$n$k $map $side]
+            set at [lsearch -exact $ends $lower($n)]
+            if {$at < 0} { error "bq_core: xload_$n$k does not continue the load from $lower($n)" }
+            set upper [lindex $ends [expr {1 - $at}]]
+            if {$k % 2} { put load $side $model [dict get $par w] [dict get $par l] [list a $upper b $lower($n)]
+            } else {      put load $side $model [dict get $par w] [dict get $par l] [list a $lower($n) b $upper] }
+            set lower($n) $upper
         }
+    }
+    foreach n {p n} {
+        if {$lower($n) ne "vdd"} { error "bq_core: the load of d_$n ends on $lower($n), not vdd" }
     }
     dummy load $side $model $w $sl
 }
