@@ -6,7 +6,7 @@ CONFIG ?= signoff/bq_lo.toml
 CORNER ?= tt
 
 .PHONY: all function test check-generated trim-netlist schematic-top signoff bias stress blocks crossings
-.PHONY: layout lvs-netlist layout-png quad-signoff model
+.PHONY: layout gds lvs-netlist layout-png quad-signoff model
 
 all: test
 
@@ -15,7 +15,7 @@ function:
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 # ---------------------------------------------------------------- unit tests
-test: check-generated model
+test: check-generated model layout
 	tclsh tests/bq_post.test
 	tclsh tests/sweeps.test
 	tclsh tests/phase_budget.test
@@ -25,6 +25,7 @@ test: check-generated model
 	tclsh tests/phase_noise.test
 	tclsh tests/spread_split.test
 	tclsh tests/mismatch.test
+	tclsh tests/body_cap.test
 	python3 -m pytest -q tests
 
 # ---------------------------------------------------------------- generated netlists
@@ -64,18 +65,32 @@ build/model/bq_core.osdi: model/bq_core.va
 	openvaf $< -o $@
 
 # ---------------------------------------------------------------- layout of bq_quad
-# The cw_* wire loads stay in the simulated schematic and leave the LVS
-# netlist only. build/lvs/bq_quad.spice carries its sub-cells too.
+# The cw_* wire loads and the xbody_* resistor body capacitors stay in the
+# simulated schematic and leave the LVS netlist only. build/lvs/bq_quad.spice
+# carries its sub-cells too.
 LVS_CELLS = bq_core bq_trim bq_couple
+LVS_DROP  = -e '^cw_' -e '^xbody_'
 
 lvs-netlist:
 	mkdir -p build/lvs
-	for f in circuit/*.spice; do grep -iv '^cw_' $$f > build/lvs/$$(basename $$f); done
-	cat $(LVS_CELLS:%=build/lvs/%.spice) circuit/bq_quad.spice | grep -iv '^cw_' > build/lvs/bq_quad.spice
+	for f in circuit/*.spice; do grep -iv $(LVS_DROP) $$f > build/lvs/$$(basename $$f); done
+	cat $(LVS_CELLS:%=build/lvs/%.spice) circuit/bq_quad.spice | grep -iv $(LVS_DROP) > build/lvs/bq_quad.spice
 
-layout: lvs-netlist
+gds: lvs-netlist
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_quad.tcl < /dev/null
+
+# Magic's netlist of the drawn core with the body capacitance of every
+# res_generic_po added. Both configurations simulate this one. Emptying
+# the extracted entry makes signoff write Magic's own netlist, and the old
+# copy goes first, so that a failed extraction leaves none behind.
+BODY_NETLIST = build/extracted/bq_quad_body.spice
+
+layout: gds
+	rm -f $(BODY_NETLIST)
+	signoff extract signoff/bq_quad.toml bq_quad -D extracted=
+	tclsh tools/body_cap.tcl add build/extracted/bq_quad.spice > $(BODY_NETLIST).part
+	mv $(BODY_NETLIST).part $(BODY_NETLIST)
 
 layout-png:
 	$(PYTHON_EXE) tools/layout_png.py build/layout/bq_quad.gds doc/layout.png
