@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------------
+* half.spice     Loads with half of their body capacitance
+* ------------------------------------------------------------------------
+
+.subckt load d out vdd vss
+xseg_1 mid d   sky130_fd_pr__res_generic_po w=5.6 l=39.75
+xseg_2 vdd mid sky130_fd_pr__res_generic_po w=5.6 l=39.75
+xbuf   vdd out sky130_fd_pr__res_generic_po w=2 l=51
+xbody_d   d   vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=12.061
+xbody_mid mid vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=24.122
+xbody_vdd vdd vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=12.061
+xbody_top vdd vss sky130_fd_pr__model__parasitic__cap_p2ps w=2 l=19.675
+xbody_out out vss sky130_fd_pr__model__parasitic__cap_p2ps w=2 l=19.675
+cw_d d vss 5f
+.ends load
