@@ -13,8 +13,8 @@ namespace eval detune {
     variable budget  1.6
 }
 
-# Copy of bq_core named bq_core_detuned, with both load resistors longer
-# by the given percentage.
+# Copy of bq_core named bq_core_detuned, with both loads longer by the
+# given percentage, every one of their four segments alike.
 proc detune::core_netlist {source percent} {
     set text [sweep::read_file [file join $source bq_core.spice]]
     set scale [expr {1.0 + $percent / 100.0}]
@@ -27,8 +27,8 @@ proc detune::core_netlist {source percent} {
         }
         append result $line\n
     }
-    if {$changed != 2} {
-        error "bq_core.spice has $changed load resistors, 2 expected"
+    if {$changed != 8} {
+        error "bq_core.spice has $changed load segments, 8 expected"
     }
     set count [regsub -all -line {^(\.subckt|\.ends)\s+bq_core\M} $result {\1 bq_core_detuned} result]
     if {$count != 2} {

@@ -27,8 +27,8 @@ namespace eval budget {
     # kind in both cores (for the share, 2n for twice the devices stepped),
     # and what the step stands for
     variable cases {
-        load_p     bq_core  {^xload_p$}             res    1    2  "one load resistor"
-        load_n     bq_core  {^xload_n$}             res    1    2  "one load resistor"
+        load_p     bq_core  {^xload_p\d+$}          res    1   2n  "the segments of one load"
+        load_n     bq_core  {^xload_n\d+$}          res    1   2n  "the segments of one load"
         timing     bq_core  {^xtime_\d+$}           mim    2   2n  "all timing units"
         kick       bq_core  {^xkick_[pn]$}          mim    5    4  "both kick units"
         bank       bq_trim  {^xcap_[pn][023]_\d+$}  mim    2   2n  "the units of bits 0, 2, 3"

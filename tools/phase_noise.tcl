@@ -26,14 +26,21 @@ namespace eval phase {
         switching switching.dat "incoming pair gate to source v(d_p) - v(s_n)"
     }
 
-    # Devices whose own densities the noise run writes: label, vector
+    # Devices whose own densities the noise run writes: label, vectors.
+    # A load is four series segments, and its share is theirs together.
     variable devices {
         core.pair_p  onoise.m.xcore.xpair_p.msky130_fd_pr__nfet_01v8
         core.pair_n  onoise.m.xcore.xpair_n.msky130_fd_pr__nfet_01v8
         core.tail_p  onoise.m.xcore.xtail_p.msky130_fd_pr__nfet_01v8
         core.tail_n  onoise.m.xcore.xtail_n.msky130_fd_pr__nfet_01v8
-        core.load_p  onoise_r.xcore.xload_p.rsky130_fd_pr__res_generic_po
-        core.load_n  onoise_r.xcore.xload_n.rsky130_fd_pr__res_generic_po
+        core.load_p  {onoise_r.xcore.xload_p1.rsky130_fd_pr__res_generic_po
+                      onoise_r.xcore.xload_p2.rsky130_fd_pr__res_generic_po
+                      onoise_r.xcore.xload_p3.rsky130_fd_pr__res_generic_po
+                      onoise_r.xcore.xload_p4.rsky130_fd_pr__res_generic_po}
+        core.load_n  {onoise_r.xcore.xload_n1.rsky130_fd_pr__res_generic_po
+                      onoise_r.xcore.xload_n2.rsky130_fd_pr__res_generic_po
+                      onoise_r.xcore.xload_n3.rsky130_fd_pr__res_generic_po
+                      onoise_r.xcore.xload_n4.rsky130_fd_pr__res_generic_po}
         bias.diode1  onoise.m.xbias.xdiode1.msky130_fd_pr__nfet_01v8
         bias.diode2  onoise.m.xbias.xdiode2.msky130_fd_pr__nfet_01v8
     }
@@ -375,7 +382,7 @@ proc phase::main {arguments} {
     # noise run
     set noise [file join $work noise]
     file mkdir $noise
-    set vectors [concat onoise_spectrum [dict values $devices]]
+    set vectors [concat onoise_spectrum {*}[dict values $devices]]
     foreach {label file about} $outputs {
         file delete -force [file join $noise $file]
     }
@@ -399,8 +406,8 @@ proc phase::main {arguments} {
             [dict get $held drain_on_v] [dict get $state drain_p]]
     }
     set totals [noise_totals $log]
-    foreach name {onoise_total_r.xcore.xload_p.rsky130_fd_pr__res_generic_po
-                  onoise_total_r.xcore.xload_n.rsky130_fd_pr__res_generic_po} {
+    foreach vector [concat [dict get $devices core.load_p] [dict get $devices core.load_n]] {
+        set name [string map {onoise_r. onoise_total_r.} $vector]
         if {![dict exists $totals $name] || [dict get $totals $name] <= 0} {
             error "the load resistors make no noise ($name)"
         }
@@ -421,8 +428,11 @@ proc phase::main {arguments} {
         }
         set shares {}
         set named 0.0
-        foreach {device vector} $devices {
-            set share [expr {[increment_variance $frequencies [squares [dict get $columns $vector]] $tau] / $variance}]
+        foreach {device group} $devices {
+            set share 0.0
+            foreach vector $group {
+                set share [expr {$share + [increment_variance $frequencies [squares [dict get $columns $vector]] $tau] / $variance}]
+            }
             lappend shares $device $share
             set named [expr {$named + $share}]
         }
