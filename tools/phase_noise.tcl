@@ -382,7 +382,10 @@ proc phase::main {arguments} {
     # noise run
     set noise [file join $work noise]
     file mkdir $noise
-    set vectors [concat onoise_spectrum {*}[dict values $devices]]
+    set vectors [list onoise_spectrum]
+    foreach group [dict values $devices] {
+        lappend vectors {*}$group
+    }
     foreach {label file about} $outputs {
         file delete -force [file join $noise $file]
     }
