@@ -20,15 +20,15 @@ xload_n3 load_n3 load_n2 sky130_fd_pr__res_generic_po w=5.6 l=39.75
 xload_n4 vdd     load_n3 sky130_fd_pr__res_generic_po w=5.6 l=39.75
 
 * ---------------------------------------------------------------- load body capacitance
-* res_generic_po carries no capacitance to substrate, and Magic extracts
-* none from resistor poly, so each segment gets half of its body at each
-* end from the kit's cap_p2ps, which follows the cap corner through
-* sw_fox_poly_cap. cap_p2ps has area capacitance only (106 aF/um2, SKY130
-* models, Poly Resistor Parasitic Capacitance to Substrate), so its length
-* is stretched to 48.244 um a segment to add the fringe. A segment then
-* carries 28.64 fF, 106.13 aF/um2 and 55.27 aF/um of poly over field (SKY130A
-* Magic technology file, section extract, style ngspice). An inner node
-* takes the halves of both of its segments.
+* res_generic_po has no capacitance to substrate, and Magic extracts none
+* from resistor poly. A segment carries 28.64 fF of poly over field at
+* 106.13 aF/um2 and 55.27 aF/um (SKY130A Magic technology file, section
+* extract, style ngspice), half at each end, so an inner node takes the
+* halves of both of its segments. The kit's cap_p2ps has area capacitance
+* only, 106 aF/um2 (SKY130 models, Poly Resistor Parasitic Capacitance to
+* Substrate), so its length is stretched to 48.244 um a segment for the
+* fringe. It scales with sw_fox_poly_cap, so the body follows the cap
+* corner of the field oxide, as that of res_high_po does.
 xbody_p0 d_p     vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=24.122
 xbody_p1 load_p1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=48.244
 xbody_p2 load_p2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=48.244

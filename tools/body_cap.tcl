@@ -5,12 +5,12 @@
 # Usage: tclsh tools/body_cap.tcl add build/extracted/bq_quad.spice > OUT
 #        tclsh tools/body_cap.tcl check NETLIST ...
 #
-# res_generic_po has no capacitance to substrate in the kit, and Magic
-# extracts none from resistor poly. add puts half of each resistor's body
-# on each of its ends as C elements scaled by the kit's sw_fox_poly_cap,
-# so that they follow the cap corner as cap_p2ps does in the schematic.
-# check passes a netlist only if each end of every res_generic_po carries
-# half of that resistor's body, from cap_p2ps instances or Cbody elements.
+# Magic extracts no capacitance from resistor poly. add puts half of each
+# res_generic_po's body on each of its ends as Cbody elements, because
+# signoff counts cap_p2ps instances in an extracted netlist as devices that
+# the schematic lacks. Their m={sw_fox_poly_cap} keeps the cap corner that
+# cap_p2ps follows in the schematic. check passes a netlist only if each
+# end of every res_generic_po carries half of that resistor's body.
 
 package require Tcl 8.6
 
@@ -275,7 +275,9 @@ proc body::main {arguments} {
                 error "usage: body_cap.tcl check NETLIST ..."
             }
             foreach path [lrange $arguments 1 end] {
-                set summary [check [read_file $path]]
+                if {[catch {check [read_file $path]} summary]} {
+                    error "$path: $summary"
+                }
                 puts [format "%s: %d res_generic_po, %.2f fF of body" $path \
                     [dict get $summary resistors] [dict get $summary body_ff]]
             }
