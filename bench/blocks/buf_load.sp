@@ -24,7 +24,7 @@ xbias iref en vbn vdd 0 bq_bias
 
 * ---------------------------------------------------------------- core drain drive
 * Drain levels vdd and vdd - swing at 500 MHz through the core load
-* resistance at tt (bq_core xload_p, xload_n).
+* resistance at tt (the four segments of each load of bq_core).
 vdrive_p    drive_p  0  pulse({vdd-swing} {vdd} 0 50p 50p 950p 2n)
 vdrive_n    drive_n  0  pulse({vdd} {vdd-swing} 0 50p 50p 950p 2n)
 rdrive_p    drive_p  in_p  {rsource}
