@@ -7,15 +7,18 @@ CORNER ?= tt
 
 # ---------------------------------------------------------------- built inputs
 # Every simulation loads the compiled model, and every deck that reaches
-# bq_quad takes the drawn core, so the benches depend on all three.
+# bq_quad takes the drawn core with its resistor bodies, so the benches
+# depend on them all.
 MODEL  = build/model/bq_core.osdi
-GDS    = build/layout/bq_quad.gds
-LVS    = build/lvs/bq_quad.spice
-BUILT  = $(MODEL) $(GDS) $(LVS)
+GDS       = build/layout/bq_quad.gds
+LVS       = build/lvs/bq_quad.spice
+EXTRACTED = build/extracted/bq_quad.spice
+BODY      = build/extracted/bq_quad_body.spice
+BUILT     = $(MODEL) $(GDS) $(LVS) $(BODY)
 DRAWN  = circuit/bq_core.spice circuit/bq_trim.spice circuit/bq_couple.spice
 
 .PHONY: all function test check-generated trim-netlist schematic-top signoff bias stress blocks crossings
-.PHONY: layout lvs-netlist layout-png quad-signoff model pytest-python extracted junctions mim_unit
+.PHONY: layout gds lvs-netlist layout-png quad-signoff model pytest-python extracted junctions mim_unit
 
 all: test
 
@@ -27,7 +30,7 @@ function: $(BUILT)
 		--results "" --png "" --outputs-png build/function/startup_outputs.png
 
 # ---------------------------------------------------------------- unit tests
-test: check-generated $(MODEL) build/pytest-python junctions mim_unit
+test: check-generated $(BUILT) build/pytest-python junctions mim_unit
 	tclsh tests/bq_post.test
 	tclsh tests/sweeps.test
 	tclsh tests/phase_budget.test
@@ -39,6 +42,7 @@ test: check-generated $(MODEL) build/pytest-python junctions mim_unit
 	tclsh tests/mismatch.test
 	tclsh tests/junctions.test
 	tclsh tests/mim_unit.test
+	tclsh tests/body_cap.test
 	$$(cat build/pytest-python) -m pytest -q tests
 
 # The python3 on PATH where it has pytest, else a virtual environment under
@@ -91,16 +95,18 @@ $(MODEL): model/bq_core.va
 	openvaf $< -o $@
 
 # ---------------------------------------------------------------- layout of bq_quad
-# The cw_* wire loads stay in the simulated schematic and leave the LVS
-# netlist only. build/lvs/bq_quad.spice carries its sub-cells too.
+# The cw_* wire loads and the xbody_* resistor body capacitors stay in the
+# simulated schematic and leave the LVS netlist only. build/lvs/bq_quad.spice
+# carries its sub-cells too.
 LVS_CELLS = bq_core bq_trim bq_couple
+LVS_DROP  = -e '^cw_' -e '^xbody_'
 
 lvs-netlist: $(LVS)
 
 $(LVS): $(wildcard circuit/*.spice)
 	mkdir -p build/lvs
-	for f in circuit/*.spice; do grep -iv '^cw_' $$f > build/lvs/$$(basename $$f); done
-	cat $(LVS_CELLS:%=build/lvs/%.spice) circuit/bq_quad.spice | grep -iv '^cw_' > $@
+	for f in circuit/*.spice; do grep -iv $(LVS_DROP) $$f > build/lvs/$$(basename $$f); done
+	cat $(LVS_CELLS:%=build/lvs/%.spice) circuit/bq_quad.spice | grep -iv $(LVS_DROP) > $@
 
 # Magic exits 0 when the script stops on an error, so the GDS is removed
 # first and must exist afterwards.
@@ -110,9 +116,25 @@ $(GDS): layout/bq_quad.tcl layout/mim_unit.tcl $(DRAWN)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_quad.tcl < /dev/null
 	test -s $@
 
-# Always drawn again, because a planted fault's build calls it on a copy
-# whose timestamps need not be ordered.
+# Magic's netlist of the drawn core, and the same with the body capacitance
+# of every res_generic_po added, which both configurations simulate.
+# Emptying the extracted entry makes signoff write Magic's own netlist, and
+# the old copies go first, so that a failed extraction leaves none behind.
+$(EXTRACTED): $(GDS) $(LVS)
+	rm -f $(EXTRACTED) $(BODY)
+	signoff extract signoff/bq_quad.toml bq_quad -D extracted=
+
+$(BODY): $(EXTRACTED) tools/body_cap.tcl
+	tclsh tools/body_cap.tcl add $(EXTRACTED) > $@.part
+	mv $@.part $@
+
+# Always drawn and extracted again, because a planted fault's build calls
+# it on a copy whose timestamps need not be ordered. gds draws only, for a
+# fault that breaks the match.
 layout:
+	$(MAKE) --always-make $(GDS) $(LVS) $(EXTRACTED) $(BODY)
+
+gds:
 	$(MAKE) --always-make $(GDS) $(LVS)
 
 layout-png: $(GDS)
@@ -122,12 +144,7 @@ quad-signoff: layout
 	signoff run signoff/bq_quad.toml --only drc,lvs
 
 # ---------------------------------------------------------------- drawn against schematic
-EXTRACTED = build/extracted/bq_quad.spice
-
 extracted: $(EXTRACTED)
-
-$(EXTRACTED): $(GDS) $(LVS)
-	signoff extract signoff/bq_quad.toml bq_quad
 
 junctions: $(EXTRACTED)
 	tclsh tools/junctions.tcl bq_quad $(EXTRACTED) circuit/bq_quad.spice $(LVS_CELLS:%=circuit/%.spice)
