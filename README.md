@@ -109,27 +109,38 @@ passives, where the extracted core runs at 487.9 MHz at code 0
 
 The project needs ngspice 45 with the SKY130 kit under `PDK_ROOT`, OpenVAF
 for the Verilog-A model, Magic with the kit's technology files, Tcl 8.6
-with tcllib, Python 3 with pytest, and `signoff`, the project's sign-off
-command. The plots need gnuplot. The layout picture
-needs the klayout Python module under `PYTHON_EXE`. The last line of a sign-off run is its verdict, and only
+with tcllib, Python 3, gnuplot, and `signoff`, the project's sign-off
+command. The layout picture needs the klayout Python module under
+`PYTHON_EXE`. The last line of a sign-off run is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`.
 
-The main job runs the whole circuit from the enable edge at the typical
-corner with both kick signs and prints its figures:
+The main job builds what it needs (the compiled model, the drawn core, its
+LVS netlist and its extracted netlist with the resistor bodies), runs the
+whole circuit from the enable edge at the typical corner with both kick
+signs, and prints every figure with its unit and the view of each cell:
 
     make function
 
-The tests (measurement, trim search, sweep helpers, model fit, records
-and the generated bank netlist) run with:
+It takes about 3 minutes on one core in a fresh clone, 2.5 of them in
+ngspice, and draws the four LO outputs of both runs from the enable edge
+into `build/function/startup_outputs.png`. `CORNER=ss` or `CORNER=ff`
+runs another corner.
+
+The tests (measurement, trim search, sweep helpers, model fit, records,
+the generated netlists, the drawn junctions, the MIM unit and the resistor
+bodies) run with:
 
     make test
 
-Continuous integration runs `.ci/run`, which installs its packages, runs
-`make test` (which first compiles the model with `make model`), builds the
-drawn core with `make layout`, runs `signoff run`
-on each configuration in `signoff/` and prints `signoff/pending`. pytest comes from PyPI, and tcl, tcllib, make,
-patch and gnuplot-nox from Debian.
+It takes about a minute. pytest comes from the python3 found first on
+`PATH` where that one has it (Debian's python3-pytest), and otherwise from
+PyPI into a virtual environment under `build/`.
+
+Continuous integration runs `.ci/run`, which installs make, tcl, tcllib,
+patch, gnuplot-nox, python3-pytest and python3-venv from Debian, runs
+`make test`, builds the drawn core with `make layout`, runs `signoff run`
+on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## 3. Ports
 
