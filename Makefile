@@ -43,6 +43,7 @@ test: check-generated $(BUILT) build/pytest-python junctions mim_unit
 	tclsh tests/junctions.test
 	tclsh tests/mim_unit.test
 	tclsh tests/body_cap.test
+	tclsh tests/static_codes.test
 	$$(cat build/pytest-python) -m pytest -q tests
 
 # The python3 on PATH where it has pytest, else a virtual environment under

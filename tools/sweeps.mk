@@ -102,3 +102,11 @@ mismatch_plot:
 mismatch_record:
 	cd $(SWEEP_ROOT) && $(TCLSH) tools/mismatch.tcl --first $(MISMATCH_FIRST) --count $(MISMATCH_COUNT) \
 		--work $(MISMATCH_WORK) --results runs/mismatch --run ""
+
+# ---------------------------------------------------------------- code-stepped against static codes
+# trim_steps and six static-code runs at ss, two at a time. The record goes
+# to runs/static_codes.
+.PHONY: static_codes
+
+static_codes: $(BUILT)
+	cd $(SWEEP_ROOT) && $(TCLSH) tools/static_codes.tcl
