@@ -12,12 +12,25 @@ set diffusion  0.29
 # Switch width per unit pair, LSB first, one finger per unit pair
 set switch_width_um {0.75 1.6 2.1 1.8 2.6}
 
-# Divider units, res_high_po, and its en switch in the vss leg
-set divider_unit_w  1.41
-set divider_unit_um 4.6
-set divider_units   {5 5 2}
+# Divider units, res_high_po, its en switch in the vss leg and en_b switch in the vdd leg
+set divider_unit_w    1.41
+set divider_unit_um   4.6
+set divider_units     {5 5 2}
 set divider_switch_um 20
 set divider_switch_nf 4
+set divider_head_um   50
+set divider_head_nf   10
+
+# Inverter making en_b for the head switch, width and length of each device
+set inverter_w_um 0.42
+set inverter_l_um 0.15
+
+# Rest level while en is low, a pfet diode from vdd over nfet diodes to vss
+set rest_diode_w_um 0.42
+set rest_diode_l_um 2
+set rest_stack_w_um 0.42
+set rest_stack_l_um 4
+set rest_stack      2
 
 # Plate bias, res_xhigh_po 0.35 um wide, LSB length
 set plate_bias_model sky130_fd_pr__res_xhigh_po
@@ -65,17 +78,40 @@ puts "* ---------------------------------------------------------------- plate b
 puts "* Off plates sit at 7/12 vdd and on plates at 2/12 vdd. The timing nodes"
 puts "* step by about 0.7 V at the enable and disable edges, and these levels keep"
 puts "* every switch terminal within the supply through both steps. Equal units"
-puts "* keep the ratio whatever the heads of the resistors do."
-puts "* The divider's vss leg opens while en is low, so it draws nothing and both"
-puts "* rails, and with them every plate, rest at vdd before and through the"
-puts "* enable edge, which steps the timing nodes down. Units of"
-puts "* [format %g $divider_unit_w] x [format %g $divider_unit_um] um, about 1.34 kohm at tt, draw 112 uA per bank"
-puts "* at 1.8 V and give rails of about 3.9 kohm (bias_hi) and 2.2 kohm (bias_lo),"
-puts "* ten times stiffer than 0.35 x 14 um units, so they settle within a few ns"
-puts "* into the plates after a code change. The [format %g $divider_switch_um] um switch adds about"
-puts "* 40 ohm in the vss leg, which lifts bias_lo by 1.2 % of its level (3 mV) and"
-puts "* bias_hi by 0.2 % (tt, 1.8 V)."
-set node vdd
+puts "* keep the ratio whatever the heads of the resistors do. Units of"
+puts "* [format %g $divider_unit_w] x [format %g $divider_unit_um] um, about 1.34 kohm at tt, draw 112 uA per bank at 1.8 V"
+puts "* and give rails of about 3.9 kohm (bias_hi) and 2.2 kohm (bias_lo), ten"
+puts "* times stiffer than 0.35 x 14 um units, so they settle within a few ns"
+puts "* into the plates after a code change."
+puts "* While en is low the divider is open at both ends and a pfet diode from"
+puts "* vdd over $rest_stack nfet diodes to vss holds all of it, both rails, every NAND"
+puts "* output and every plate at one rest level: 1.08 V (0.57 vdd) at tt and"
+puts "* 1.9 V, 0.95 V at ss and 1.7 V, 1.24 V at ff and 1.9 V. The rest level"
+puts "* must stay under vdd, because en's edges lift the foot, the rails and the"
+puts "* NAND outputs by up to 0.27 V, and above about 0.7 V, because the enable"
+puts "* step of the timing nodes carries the plates down with it. The rest path"
+puts "* draws 7 nA per bank at tt and 1.9 V and 99 nA at ff, 85 C and 1.9 V,"
+puts "* where the off head switch leaks into it."
+puts "* The [format %g $divider_switch_um] um foot switch (about 40 ohm) and the [format %g $divider_head_um] um head switch (about"
+puts "* 60 ohm) sit at the two ends, which puts bias_hi at 0.582 vdd and bias_lo"
+puts "* at 0.168 vdd at tt. The head's drain is the highest bank node: 7 mV under"
+puts "* vdd while enabled, and within 3.4 mV of it for about 1 ns after the foot"
+puts "* opens at the disable edge, until the head itself is off."
+puts "* The inverter for the head switch takes the smallest devices. Its weak"
+puts "* pull-up turns the head off over about 1 ns at the disable edge, slow"
+puts "* enough that the head's gate-drain overlap cannot lift divider_top above"
+puts "* vdd (a 4 um pull-up lifted it to 1.98 V at tt and 1.9 V), and its output"
+puts "* rises about 10 mV above vdd as en rises, the Miller bump of any gate."
+puts "* The rest diode of [format %g $rest_diode_w_um] x [format %g $rest_diode_l_um] um pulls the divider back up after the disable"
+puts "* edge. Two stack diodes of [format %g $rest_stack_w_um] x [format %g $rest_stack_l_um] um keep the rest level near 0.57 vdd; with"
+puts "* three, the off head's leakage at ff and 85 C lifts it to 1.73 V at 1.9 V."
+puts "xinverter_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=$inverter_w_um l=$inverter_l_um nf=1"
+puts "+ [junction $inverter_w_um 1]"
+puts "xinverter_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=$inverter_w_um l=$inverter_l_um nf=1"
+puts "+ [junction $inverter_w_um 1]"
+puts "xdivider_head divider_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=$divider_head_um l=0.15 nf=$divider_head_nf"
+puts "+ [junction $divider_head_um $divider_head_nf]"
+set node divider_top
 set count 0
 foreach units $divider_units rail {bias_hi bias_lo divider_foot} {
     for {set unit 1} {$unit <= $units} {incr unit} {
@@ -87,6 +123,15 @@ foreach units $divider_units rail {bias_hi bias_lo divider_foot} {
 }
 puts "xdivider_switch divider_foot en vss vss sky130_fd_pr__nfet_01v8 w=$divider_switch_um l=0.15 nf=$divider_switch_nf"
 puts "+ [junction $divider_switch_um $divider_switch_nf]"
+puts "xrest_diode divider_top divider_top vdd vdd sky130_fd_pr__pfet_01v8 w=$rest_diode_w_um l=$rest_diode_l_um nf=1"
+puts "+ [junction $rest_diode_w_um 1]"
+set node divider_foot
+for {set stage 1} {$stage <= $rest_stack} {incr stage} {
+    set next [expr {$stage == $rest_stack ? "vss" : "rest_$stage"}]
+    puts "xrest_stack_$stage $node $node $next vss sky130_fd_pr__nfet_01v8 w=$rest_stack_w_um l=$rest_stack_l_um nf=1"
+    puts "+ [junction $rest_stack_w_um 1]"
+    set node $next
+}
 puts ""
 puts "* ---------------------------------------------------------------- bits"
 puts "* Each plate is biased from the NAND of its bit and en through res_xhigh_po"
@@ -95,9 +140,9 @@ puts "* times the reactance of the bit's units at 500 MHz at every corner. The"
 puts "* plates settle with a 5 ns time constant. res_high_po of that value put"
 puts "* 3.2 fF of poly on each LSB plate and left the LSB 20 % light, where the"
 puts "* 2 kohm/sq poly puts 0.65 fF."
-puts "* Plates go to vdd while en is low (both rails rest there), above the off"
-puts "* level, so the enable step of the timing nodes lands an on switch near its"
-puts "* on level and every plate stays above vss through it."
+puts "* While en is low the plates rest with both rails at the rest level, near"
+puts "* the off level, so the enable step of the timing nodes leaves every plate"
+puts "* above vss."
 puts "* The switch width per unit pair is graded by bit ([join $switch_width_um {, }] um)."
 puts "* An off switch keeps part of its units in circuit through its junctions,"
 puts "* and the drawn plate wire keeps more of the small bits, so bit 4 takes the"
