@@ -41,11 +41,35 @@ xdut vdd 0 iref en trim4 trim3 trim2 trim1 trim0 kick
 + v(xdut.xquad.xtrim_i.plate_a2) v(xdut.xquad.xtrim_i.plate_b2)
 + v(xdut.xquad.xtrim_i.plate_a1) v(xdut.xquad.xtrim_i.plate_b1)
 + v(xdut.xquad.xtrim_i.plate_a0) v(xdut.xquad.xtrim_i.plate_b0)
++ v(xdut.xquad.xtrim_i.divider_top) v(xdut.xquad.xtrim_i.divider_0)
++ v(xdut.xquad.xtrim_i.divider_1) v(xdut.xquad.xtrim_i.divider_2)
++ v(xdut.xquad.xtrim_i.divider_3) v(xdut.xquad.xtrim_i.bias_hi)
++ v(xdut.xquad.xtrim_i.divider_5) v(xdut.xquad.xtrim_i.divider_6)
++ v(xdut.xquad.xtrim_i.divider_7) v(xdut.xquad.xtrim_i.divider_8)
++ v(xdut.xquad.xtrim_i.bias_lo) v(xdut.xquad.xtrim_i.divider_10)
++ v(xdut.xquad.xtrim_i.divider_foot) v(xdut.xquad.xtrim_i.rest_1)
++ v(xdut.xquad.xtrim_i.complement4) v(xdut.xquad.xtrim_i.nand_mid4)
++ v(xdut.xquad.xtrim_i.complement3) v(xdut.xquad.xtrim_i.nand_mid3)
++ v(xdut.xquad.xtrim_i.complement2) v(xdut.xquad.xtrim_i.nand_mid2)
++ v(xdut.xquad.xtrim_i.complement1) v(xdut.xquad.xtrim_i.nand_mid1)
++ v(xdut.xquad.xtrim_i.complement0) v(xdut.xquad.xtrim_i.nand_mid0)
 + v(xdut.xquad.xtrim_q.plate_a4) v(xdut.xquad.xtrim_q.plate_b4)
 + v(xdut.xquad.xtrim_q.plate_a3) v(xdut.xquad.xtrim_q.plate_b3)
 + v(xdut.xquad.xtrim_q.plate_a2) v(xdut.xquad.xtrim_q.plate_b2)
 + v(xdut.xquad.xtrim_q.plate_a1) v(xdut.xquad.xtrim_q.plate_b1)
 + v(xdut.xquad.xtrim_q.plate_a0) v(xdut.xquad.xtrim_q.plate_b0)
++ v(xdut.xquad.xtrim_q.divider_top) v(xdut.xquad.xtrim_q.divider_0)
++ v(xdut.xquad.xtrim_q.divider_1) v(xdut.xquad.xtrim_q.divider_2)
++ v(xdut.xquad.xtrim_q.divider_3) v(xdut.xquad.xtrim_q.bias_hi)
++ v(xdut.xquad.xtrim_q.divider_5) v(xdut.xquad.xtrim_q.divider_6)
++ v(xdut.xquad.xtrim_q.divider_7) v(xdut.xquad.xtrim_q.divider_8)
++ v(xdut.xquad.xtrim_q.bias_lo) v(xdut.xquad.xtrim_q.divider_10)
++ v(xdut.xquad.xtrim_q.divider_foot) v(xdut.xquad.xtrim_q.rest_1)
++ v(xdut.xquad.xtrim_q.complement4) v(xdut.xquad.xtrim_q.nand_mid4)
++ v(xdut.xquad.xtrim_q.complement3) v(xdut.xquad.xtrim_q.nand_mid3)
++ v(xdut.xquad.xtrim_q.complement2) v(xdut.xquad.xtrim_q.nand_mid2)
++ v(xdut.xquad.xtrim_q.complement1) v(xdut.xquad.xtrim_q.nand_mid1)
++ v(xdut.xquad.xtrim_q.complement0) v(xdut.xquad.xtrim_q.nand_mid0)
 
 .include trim_stress_measure.sp
 .end

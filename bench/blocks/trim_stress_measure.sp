@@ -2,7 +2,7 @@
 * trim_stress_measure.sp     Worst trim switch voltages, codes 31 and 0
 * ------------------------------------------------------------------------
 * The including deck sets the code parameter and provides v(trim0) to
-* v(trim4) and the inner plates of xdut.xquad.xtrim_i and xtrim_q.
+* v(trim4) and the inner nodes of xdut.xquad.xtrim_i and xtrim_q.
 
 .control
 set num_threads=1
@@ -11,15 +11,22 @@ set num_threads=1
 * switch is whichever plate is lower at that instant. A missing vector
 * leaves its switch uncounted, and the figures are printed only when all
 * ten switches were read at both codes.
-* Each run starts disabled (operating point with en low) and runs 200 ns
-* past the disable edge at 200 ns. With the divider gated by en the plates
-* rest at vdd, which they reach within 50 ns of that edge (tt, 1.9 V:
-* lowest plate 1.8997 V at 250 ns, 1.9000 V from 300 ns).
+* Each run starts disabled (operating point with en low, every bank node
+* at the rest level) and runs 200 ns past the disable edge at 200 ns. The
+* bank's highest nodes peak within 2 ns of either edge, and after the
+* disable edge the plates creep from their enabled levels toward the rest
+* level over microseconds.
+* The highest bank node is taken over the divider from its head switch to
+* its foot, the rest stack, both rails, the NAND outputs and their inner
+* nodes and every plate, through the whole run. It is printed only when
+* all 34 nodes of both banks were read at both codes.
 let on_vgs_max = -10
 let off_margin = 10
 let plate_max  = -10
 let plate_min  = 10
 let measured   = 0
+let node_max   = -10
+let nodes_read = 0
 
 foreach run_code 31 0
     alterparam code = $run_code
@@ -54,6 +61,26 @@ foreach run_code 31 0
                 let plate_min = source_low
             end
         end
+
+        * divider, rest stack and rails
+        foreach node divider_top divider_0 divider_1 divider_2 divider_3 bias_hi divider_5 divider_6 divider_7 divider_8 bias_lo divider_10 divider_foot rest_1
+            let nodes_read = nodes_read + (length(v(xdut.xquad.xtrim_{$core}.{$node})) gt 0)
+            let node_peak  = vecmax(v(xdut.xquad.xtrim_{$core}.{$node}))
+            if node_peak gt node_max
+                let node_max = node_peak
+            end
+        end
+
+        * NAND outputs, their inner nodes and the plates
+        foreach bit 4 3 2 1 0
+            foreach node complement nand_mid plate_a plate_b
+                let nodes_read = nodes_read + (length(v(xdut.xquad.xtrim_{$core}.{$node}{$bit})) gt 0)
+                let node_peak  = vecmax(v(xdut.xquad.xtrim_{$core}.{$node}{$bit}))
+                if node_peak gt node_max
+                    let node_max = node_peak
+                end
+            end
+        end
     end
 end
 
@@ -64,5 +91,10 @@ if measured = 20
     echo "plate_min_v = $&plate_min"
 else
     echo "trim_stress: $&measured of 20 switch readings found, no figures"
+end
+if nodes_read = 136
+    echo "bank_node_max_v = $&node_max"
+else
+    echo "trim_stress: $&nodes_read of 136 bank node readings found, no bank figure"
 end
 .endc
