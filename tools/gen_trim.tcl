@@ -27,10 +27,14 @@ set inverter_l_um 0.15
 
 # Rest level while en is low, a pfet diode from vdd over nfet diodes to vss
 set rest_diode_w_um 0.42
-set rest_diode_l_um 2
+set rest_diode_l_um 0.5
 set rest_stack_w_um 0.42
-set rest_stack_l_um 4
+set rest_stack_l_um 16
 set rest_stack      2
+
+# Off-level pull-up of each NAND, the pfet on its trim bit
+set nand_pull_up_um 8
+set nand_pull_up_nf 2
 
 # Plate bias, res_xhigh_po 0.35 um wide, LSB length
 set plate_bias_model sky130_fd_pr__res_xhigh_po
@@ -85,26 +89,28 @@ puts "* times stiffer than 0.35 x 14 um units, so they settle within a few ns"
 puts "* into the plates after a code change."
 puts "* While en is low the divider is open at both ends and a pfet diode from"
 puts "* vdd over $rest_stack nfet diodes to vss holds all of it, both rails, every NAND"
-puts "* output and every plate at one rest level: 1.08 V (0.57 vdd) at tt and"
-puts "* 1.9 V, 0.95 V at ss and 1.7 V, 1.24 V at ff and 1.9 V. The rest level"
+puts "* output and every plate at one rest level: 1.20 V (0.63 vdd) at tt and"
+puts "* 1.9 V, 1.02 V at ss and 1.7 V, 1.39 V at ff and 1.9 V. The rest level"
 puts "* must stay under vdd, because en's edges lift the foot, the rails and the"
 puts "* NAND outputs by up to 0.27 V, and above about 0.7 V, because the enable"
 puts "* step of the timing nodes carries the plates down with it. The rest path"
-puts "* draws 7 nA per bank at tt and 1.9 V and 99 nA at ff, 85 C and 1.9 V,"
+puts "* draws 7 nA per bank at tt and 1.9 V and 68 nA at ff, 85 C and 1.9 V,"
 puts "* where the off head switch leaks into it."
 puts "* The [format %g $divider_switch_um] um foot switch (about 40 ohm) and the [format %g $divider_head_um] um head switch (about"
 puts "* 60 ohm) sit at the two ends, which puts bias_hi at 0.582 vdd and bias_lo"
 puts "* at 0.168 vdd at tt. The head's drain is the highest bank node: 7 mV under"
-puts "* vdd while enabled, and within 3.4 mV of it for about 1 ns after the foot"
-puts "* opens at the disable edge, until the head itself is off."
+puts "* vdd while enabled, and closer for about 1 ns after the foot opens at the"
+puts "* disable edge, until the head itself is off."
 puts "* The inverter for the head switch takes the smallest devices. Its weak"
 puts "* pull-up turns the head off over about 1 ns at the disable edge, slow"
 puts "* enough that the head's gate-drain overlap cannot lift divider_top above"
 puts "* vdd (a 4 um pull-up lifted it to 1.98 V at tt and 1.9 V), and its output"
 puts "* rises about 10 mV above vdd as en rises, the Miller bump of any gate."
-puts "* The rest diode of [format %g $rest_diode_w_um] x [format %g $rest_diode_l_um] um pulls the divider back up after the disable"
-puts "* edge. Two stack diodes of [format %g $rest_stack_w_um] x [format %g $rest_stack_l_um] um keep the rest level near 0.57 vdd; with"
-puts "* three, the off head's leakage at ff and 85 C lifts it to 1.73 V at 1.9 V."
+puts "* The short rest diode ([format %g $rest_diode_w_um] x [format %g $rest_diode_l_um] um) over long stack diodes ([format %g $rest_stack_w_um] x [format %g $rest_stack_l_um] um)"
+puts "* puts the rest level as high as the edges allow, so that the off plates"
+puts "* have less to climb after the enable step, and keeps the rest current at"
+puts "* ff low. One stack diode draws 0.41 uA per bank at tt, and with three the"
+puts "* off head's leakage lifts the rest level to 1.85 V at ff and 1.9 V."
 puts "xinverter_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=$inverter_w_um l=$inverter_l_um nf=1"
 puts "+ [junction $inverter_w_um 1]"
 puts "xinverter_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=$inverter_w_um l=$inverter_l_um nf=1"
@@ -140,9 +146,11 @@ puts "* times the reactance of the bit's units at 500 MHz at every corner. The"
 puts "* plates settle with a 5 ns time constant. res_high_po of that value put"
 puts "* 3.2 fF of poly on each LSB plate and left the LSB 20 % light, where the"
 puts "* 2 kohm/sq poly puts 0.65 fF."
-puts "* While en is low the plates rest with both rails at the rest level, near"
-puts "* the off level, so the enable step of the timing nodes leaves every plate"
-puts "* above vss."
+puts "* While en is low the plates rest with both rails at the rest level, so"
+puts "* the enable step of the timing nodes leaves every plate above vss, and the"
+puts "* off plates land below their level. Their NAND pfet ([format %g $nand_pull_up_um] um, its source"
+puts "* at bias_hi and its body at vdd) lifts them back. With 1 um, code 0 read"
+puts "* 0.20 % low in the code-stepped run at tt, and 0.05 % with 8 um."
 puts "* The switch width per unit pair is graded by bit ([join $switch_width_um {, }] um)."
 puts "* An off switch keeps part of its units in circuit through its junctions,"
 puts "* and the drawn plate wire keeps more of the small bits, so bit 4 takes the"
@@ -167,8 +175,8 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     puts "xswitch$bit plate_a$bit trim$bit plate_b$bit vss sky130_fd_pr__nfet_01v8 w=$width l=0.15 nf=$fingers"
     puts "+ [junction $width $fingers]"
 
-    puts "xnand_pa$bit complement$bit trim$bit bias_hi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1"
-    puts "+ [junction 1 1]"
+    puts "xnand_pa$bit complement$bit trim$bit bias_hi vdd sky130_fd_pr__pfet_01v8 w=$nand_pull_up_um l=0.15 nf=$nand_pull_up_nf"
+    puts "+ [junction $nand_pull_up_um $nand_pull_up_nf]"
     puts "xnand_pb$bit complement$bit en bias_hi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1"
     puts "+ [junction 1 1]"
     puts "xnand_na$bit complement$bit trim$bit nand_mid$bit vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1"
