@@ -5,9 +5,11 @@
 # (make layout). Writes build/layout/bq_quad.gds.
 #
 # Core I lies left of the vertical axis and core Q is its mirror image on
-# the right. Each side stacks, from the bottom: the bank's NAND pfets, its
-# divider resistors, its NAND nfets, the bank switches with their plate-bias
-# resistors, the MIM block, the pair with its tails, and the loads. The MIM
+# the right. Each side stacks, from the bottom: the bank's pfets on one
+# well, its divider resistors, its nfets, the bank switches with their
+# plate-bias resistors, the MIM block, the pair with its tails, and the
+# loads. The pfet row and the nfet row above the resistors hold the NANDs
+# first and then the divider's transistors, from the axis out. The MIM
 # block holds every unit cell of the side (coupling units nearest the axis,
 # then the bank bit by bit, LSB first, with the kick and timing units in
 # the free places) in columns: a metal4 strap joins the top plates of a
@@ -121,10 +123,17 @@ proc fetdef {model w l nf style} {
         if {$alternate && ($k % 2 == 0) != ($side < 0)} continue
         lappend terms g$k [list [expr {($k + 0.5 - $nf / 2.0) * $dx}] $gy m1 [expr {$side > 0 ? "up" : "down"}]]
     }
+    # the bar reaches down onto the 0.13 um end caps of the uncontacted
+    # fingers, which end 0.025 um short of a pfet's contact poly
     set shapes {}
     if {$alternate} {
         set x [expr {($nf - 1) * $dx / 2.0 + $l / 2.0}]
-        lappend shapes [list poly -$x [expr {$gy - $side * 0.165}] $x $gy]
+        lappend shapes [list poly -$x [expr {$side * ($w / 2.0 + 0.11)}] $x $gy]
+    }
+    # a diode joins its gate contact to its drain strip in li
+    if {"diode" in $style} {
+        set x [expr {$dx / 2.0}]
+        lappend shapes [list locali [expr {$l / 2.0 - 0.1}] 0 [expr {$x + 0.085}] [expr {$gy + $side * 0.085}]]
     }
     set params [list w $w l $l nf $nf viagate 0]
     if {$pair} { lappend params viadrn -1 viasrc +1 }
@@ -167,6 +176,7 @@ proc put {row side model w l nets {extra {}} {at {}} {dy 0} {nf 1}} {
         set nets [dict remove $nets g]
     }
     if {"online" in $extra} { set nets [dict remove $nets d] }
+    if {"diode" in $extra} { set nets [dict remove $nets g] }
     if {"pair" in $extra && "tie" in $extra} { set nets [dict remove $nets g] }
     if {"flip" in $extra && [string match *res* $model]} {
         set flipped {}
@@ -190,7 +200,7 @@ proc put {row side model w l nets {extra {}} {at {}} {dy 0} {nf 1}} {
         set cursor($row,$side) [expr {$at + $hw}]
         set lastkey($row,$side) $key
     }
-    lappend devices [list $row $side $gen $params $at $hh $terms $bound $extra $dy $shapes]
+    lappend devices [list $row $side $gen $params $at $hh $terms $bound $extra $dy $shapes $hw]
 }
 proc gap {row side um} { global cursor; set cursor($row,$side) [expr {$cursor($row,$side) + $um}] }
 
@@ -293,7 +303,7 @@ proc draw_bank {side} {
     }
     lassign [dict get $trim xnand_na0] nets model par
     dummy nmosb $side $model [dict get $par w] [dict get $par l]
-    # NAND pfets, the last one ties the well to vdd
+    # NAND pfets, then a dummy that ties the row's well to vdd
     foreach bit {0 1 2 3 4} {
         netdev pmos $side $trim xnand_pa$bit $map
         netdev pmos $side $trim xnand_pb$bit $map
@@ -354,14 +364,35 @@ proc draw_switches {side} {
 }
 
 # Plate-bias divider: its units, in the netlist's order, at the end of the
-# resistor row, kept apart so that it can be redrawn alone. A transistor
-# named xdivider* (a switch in its vss leg) goes to the end of the nfet row.
+# resistor row, kept apart so that it can be redrawn alone. Its transistors
+# (the head and foot switches, the rest diodes and the inverter for the
+# head) follow at the ends of the pfet and nfet rows in the order below.
+# A diode ties its gate to its drain in place and takes no gate stub. The
+# head and the rest diode stand flipped, their strips up, so that en_b
+# keeps to the buses below the pfet row and divider_top to those above.
+set divider_fets {
+    xdivider_head   flip
+    xrest_diode     flip
+    xinverter_p     {}
+    xdivider_switch {}
+    xrest_stack_*   {}
+    xinverter_n     {}
+}
 proc draw_divider {side} {
-    global trim trimmap cursor
+    global trim trimmap cursor divider_fets
     if {[info exists cursor(res,$side)]} { gap res $side 2.0 }
     foreach name [lsort -dictionary [dict keys $trim xdivider*]] {
-        set model [lindex [dict get $trim $name] 1]
-        netdev [expr {[string match *fet* $model] ? "nmosb" : "res"}] $side $trim $name $trimmap($side)
+        if {![string match *fet* [lindex [dict get $trim $name] 1]]} {
+            netdev res $side $trim $name $trimmap($side)
+        }
+    }
+    foreach {pattern style} $divider_fets {
+        foreach name [lsort -dictionary [dict keys $trim $pattern]] {
+            lassign [dict get $trim $name] nets model
+            set extra $style
+            if {[lindex $nets 0] eq [lindex $nets 1]} { lappend extra diode }
+            netdev [expr {[string match *pfet* $model] ? "pmos" : "nmosb"}] $side $trim $name $trimmap($side) $extra
+        }
     }
 }
 
@@ -769,6 +800,19 @@ foreach key [array names gates] {
     lappend xs [expr {$x + ($x > 0 ? 0.1 : -0.1)}]
     set xs [lsort -real $xs]
     rect metal1 [expr {[lindex $xs 0] - 0.25}] [expr {$gy - 0.13}] [expr {[lindex $xs end] + 0.25}] [expr {$gy + 0.13}]
+}
+
+# one well along each side's pfet row, 2 um high on its centre line, so
+# that the one well tie also holds the pfets beyond the gaps that the row
+# leaves between devices of different sizes
+foreach side {I Q} {
+    set xs {}
+    foreach d $devices {
+        lassign $d row dside gen params uc hh terms nets extra dy shapes hw
+        if {$row eq "pmos" && $dside eq $side} { lappend xs [wx $side $uc -$hw] [wx $side $uc $hw] }
+    }
+    set xs [lsort -real $xs]
+    rect nwell [lindex $xs 0] [expr {$rowy(pmos) - 1.0}] [lindex $xs end] [expr {$rowy(pmos) + 1.0}]
 }
 
 # lines of the MIM blocks
