@@ -97,9 +97,12 @@ proc devdef {model w l {style {}} {nf 1}} {
 # sources downwards, and their strips carry metal1 at that end only, so
 # that the strips do not face each other in metal1. The gate contacts
 # carry li only, and the stubs or the pair's gate lines add the contacts
-# on the side they use.
+# on the side they use. A split transistor (the bank switches) takes its
+# drains up and its sources down as a pair does, but keeps the drains on
+# the odd strips, and contacts its gate through its middle finger alone.
 proc fetdef {model w l nf style} {
     set pair [expr {"pair" in $style}]
+    set split [expr {"split" in $style}]
     set side [expr {"bottom" in $style || "flip" in $style ? -1 : 1}]
     # the generator spaces the fingers of a gate under 0.185 um as if it
     # were that long, and contacts such gates on alternate sides
@@ -111,14 +114,19 @@ proc fetdef {model w l nf style} {
     set terms {}
     for {set i 0} {$i <= $nf} {incr i} {
         set t [expr {($i % 2) == $pair ? "s" : "d"}]
-        set up [expr {$pair ? $t eq "d" : $side < 0}]
+        set up [expr {$pair || $split ? $t eq "d" : $side < 0}]
         lappend terms $t$i [list [expr {($i - $nf / 2.0) * $dx}] [expr {$up ? $sy : -$sy}] m1 \
             [expr {$up ? "up" : "down"}]]
     }
     # finger 0 has its contact at the bottom; a poly bar on the side of
     # the stubs joins the fingers contacted on the other side
+    set gates {}
     for {set k 0} {$k < $nf} {incr k} {
         if {$alternate && ($k % 2 == 0) != ($side < 0)} continue
+        lappend gates $k
+    }
+    if {$split} { set gates [lindex $gates [expr {[llength $gates] / 2}]] }
+    foreach k $gates {
         lappend terms g$k [list [expr {($k + 0.5 - $nf / 2.0) * $dx}] $gy m1 [expr {$side > 0 ? "up" : "down"}]]
     }
     set shapes {}
@@ -128,6 +136,7 @@ proc fetdef {model w l nf style} {
     }
     set params [list w $w l $l nf $nf viagate 0]
     if {$pair} { lappend params viadrn -1 viasrc +1 }
+    if {$split} { lappend params viadrn +1 viasrc -1 }
     return [list $model $params [expr {($nf * $dx + 1.14) / 2.0}] [expr {$w / 2.0 + 0.9}] $terms $shapes]
 }
 
@@ -156,7 +165,7 @@ proc celldef {gen params} {
 # that x, clear of the row's cursor, DY lower or higher in its row. NF is
 # the transistor's finger count and W the width of one finger.
 set devices {}
-proc put {row side model w l nets {extra {}} {at {}} {dy 0} {nf 1}} {
+proc put {row side model w l nets {extra {}} {at {}} {dy 0} {nf 1} {more {}}} {
     global cursor devices lastkey
     set w [expr {double($w)}]; set l [expr {double($l)}]
     lassign [devdef $model $w $l $extra $nf] gen params hw hh terms shapes
@@ -190,7 +199,7 @@ proc put {row side model w l nets {extra {}} {at {}} {dy 0} {nf 1}} {
         set cursor($row,$side) [expr {$at + $hw}]
         set lastkey($row,$side) $key
     }
-    lappend devices [list $row $side $gen $params $at $hh $terms $bound $extra $dy $shapes]
+    lappend devices [list $row $side $gen $params $at $hh $terms $bound $extra $dy [concat $shapes $more]]
 }
 proc gap {row side um} { global cursor; set cursor($row,$side) [expr {$cursor($row,$side) + $um}] }
 
@@ -305,10 +314,14 @@ proc draw_bank {side} {
 }
 
 # ---------------------------------------------------------------- switch row
-# Each bit's switch stands right under the bit's MIM columns, flipped so
-# that its plate strips point up and land on the plate lines below the
-# block. The bit's bias resistors hang below it, one beside each end,
-# where their stubs rise to the plate lines clear of the strips.
+# Each bit's switch stands right under the bit's MIM columns, its gate
+# contacted at the bottom. The bit's bias resistors hang below it, one
+# beside each end, plate a's on the side of its columns, and their plate
+# stubs rise beside the switch to the plate lines below the block. The
+# strips of each plate join on a metal2 bar, plate a's at one end of the
+# strips and plate b's at the other, and each bar runs out to its own
+# resistor's stub. The plates thus meet only across the gates, and their
+# lines leave the switch on opposite sides.
 set resgap 0.3
 proc switch_fingers {bit} {
     global trim
@@ -328,6 +341,39 @@ proc group_width {bits} {
     foreach bit $bits { set width [expr {$width + [bit_width $bit] + 2.0}] }
     return $width
 }
+
+# Plate bars of a split switch: pads and vias on every strip, and one
+# metal2 bar a plate from its strips to its resistor's stub, plate a's at
+# -X and plate b's at X. The odd strips carry DRAIN, the even ones SOURCE.
+proc plate_bars {terms drain source x} {
+    set shapes {}
+    foreach {t term} $terms {
+        lassign $term lx ly
+        set net [expr {[string index $t 0] eq "d" ? $drain : [string index $t 0] eq "s" ? $source : ""}]
+        if {$net eq ""} continue
+        lappend shapes [list metal1 [expr {$lx - 0.13}] [expr {$ly - 0.16}] [expr {$lx + 0.13}] [expr {$ly + 0.16}]]
+        lappend shapes [list via1 [expr {$lx - 0.13}] [expr {$ly - 0.13}] [expr {$lx + 0.13}] [expr {$ly + 0.13}]]
+        lappend strips($net) $lx $ly
+    }
+    foreach net [list $drain $source] {
+        set xs [list [expr {[string match *plate_b* $net] ? $x : -$x}]]
+        foreach {lx ly} $strips($net) { lappend xs $lx; set y $ly }
+        set xs [lsort -real $xs]
+        set x1 [expr {[lindex $xs 0] - 0.13}]; set x2 [expr {[lindex $xs end] + 0.13}]
+        # a bar must pass the other plate's pads at the far end of the strips
+        foreach other [list $drain $source] {
+            if {$other eq $net} continue
+            foreach {lx ly} $strips($other) {
+                if {$lx > $x1 && $lx < $x2 && abs($ly - $y) < 0.46} {
+                    error "bank switch: the $net bar meets the $other pad at $lx"
+                }
+            }
+        }
+        lappend shapes [list metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]]
+    }
+    return $shapes
+}
+
 proc draw_switches {side} {
     global trim trimmap bankx bankorder cursor resgap
     foreach bits $bankorder {
@@ -337,10 +383,15 @@ proc draw_switches {side} {
         }
         foreach bit $bits {
             lassign [switch_fingers $bit] model w l nf
-            lassign [devdef $model $w $l flip $nf] gen params hw hh
+            lassign [devdef $model $w $l {flip split} $nf] gen params hw hh terms
             set centre [expr {$start + [bit_width $bit] / 2.0}]
             lassign [mapnets $trim xswitch$bit $trimmap($side) $side] drain gate source
-            put switch $side $model $w $l [list d $drain g $gate s $source] flip $centre 0 $nf
+            # an odd finger count ends in a source strip on plate a's side
+            # and a drain strip on plate b's, so the plates swap there; the
+            # two diffusions are then equal
+            if {$nf % 2} { lassign [list $source $drain] drain source }
+            set bars [plate_bars $terms $drain $source [expr {$hw + $resgap}]]
+            put switch $side $model $w $l [list g $gate] {flip split} $centre 0 $nf $bars
             foreach name [list xbias_a$bit xbias_b$bit] x [list -1 1] {
                 lassign [dict get $trim $name] nets rmodel par
                 set m [mapnets $trim $name $trimmap($side) $side]
@@ -564,6 +615,9 @@ proc mirrornet {net} {
     return $m
 }
 proc quiet {net} { return [regexp {^s?[iq]_[pn]$} $net] }
+# nets whose buses keep their neighbouring tracks clear: the quiet ones
+# and the bank plates, whose wire does not follow the MIM
+proc kept {net} { return [expr {[quiet $net] || [regexp {\.plate_[ab]\d+$} $net]}] }
 # nets with more than one bus get a spine on the axis
 set spines {}
 dict for {net ks} $netbuses {
@@ -619,9 +673,9 @@ proc fits {occ a b} {
 foreach row $rowstack { foreach dir {up down} {
     set items {}
     foreach k [array names span "$row,$dir,*"] {
-        lappend items [list $k {*}$span($k) [expr {![quiet [lindex [split $k ,] 2]]}]] }
-    # drains and timing nodes take the tracks nearest the row, so that their
-    # stubs are short and no other stub runs beside them
+        lappend items [list $k {*}$span($k) [expr {![kept [lindex [split $k ,] 2]]}]] }
+    # drains, timing nodes and plates take the tracks nearest the row, so
+    # that their stubs are short and no other stub runs beside them
     set occ {}
     foreach it [lsort -integer -index 3 [lsort -real -index 1 $items]] {
         lassign $it k a b
@@ -632,21 +686,24 @@ foreach row $rowstack { foreach dir {up down} {
             && [fits [list [list $a $b]] {*}$span($mk)]} {
             lappend group [list $mk {*}$span($mk)]
         }
-        # a drain or timing-node bus keeps the tracks on either side of it
-        # clear over its length
-        set wide [quiet [lindex [split $k ,] 2]]
-        for {set t $wide} {1} {incr t} {
+        # a drain, timing-node or plate bus keeps the tracks on either side
+        # of it clear over its length; a plate may take the track nearest
+        # the block, whose edge holds plates and straps only
+        set net [lindex [split $k ,] 2]
+        set wide [kept $net]
+        set first [quiet $net]
+        for {set t $first} {1} {incr t} {
             while {[llength $occ] <= $t + $wide} { lappend occ {} }
             set ok 1
             foreach g $group { lassign $g gk ga gb
-                for {set n [expr {$t - $wide}]} {$n <= $t + $wide} {incr n} {
+                for {set n [expr {max(0, $t - $wide)}]} {$n <= $t + $wide} {incr n} {
                     if {![fits [lindex $occ $n] $ga $gb]} { set ok 0 } } }
             if {$ok} break
         }
         foreach g $group {
             lassign $g gk ga gb
             set track($gk) $t
-            for {set n [expr {$t - $wide}]} {$n <= $t + $wide} {incr n} {
+            for {set n [expr {max(0, $t - $wide)}]} {$n <= $t + $wide} {incr n} {
                 lset occ $n [concat [lindex $occ $n] [list [list $ga $gb]]] }
         }
     }
