@@ -31,12 +31,12 @@ set plate_bias_um    40.0
 # less 0.64 fF for every MIM unit between two nets, which the kit's Magic
 # technology file adds through its plane order (tools/mim_unit.tcl)
 # Plate to vss and to the static trim line and kick, side a and side b
-set plate_vss_a_ff   {2.52 2.55 3.66 7.53 10.18}
-set plate_vss_b_ff   {2.32 3.42 4.91 7.92 13.64}
+set plate_vss_a_ff   {2.21 2.58 3.55 7.51 9.54}
+set plate_vss_b_ff   {2.48 2.97 4.00 6.83 11.27}
 # Timing node to its own plate, beside the units
 set plate_fringe_ff  {0.33 0.90 1.70 3.64 9.03}
 # Plate a to plate b across the switch
-set plate_link_ff    {1.55 1.88 4.28 7.66 15.36}
+set plate_link_ff    {0.44 0.90 1.58 2.65 4.25}
 # Timing node to the other side's plate
 set plate_cross_ff   {0.00 0.69 0.60 1.78 1.45}
 
