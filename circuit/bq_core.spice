@@ -90,9 +90,9 @@ xkick_n s_n kick_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 * MIM plane last in its plane order (tools/mim_unit.tcl), so each value
 * between two nets is less 0.64 fF for every unit between them. About
 * 0.43 fF of edge fringe a unit stays.
-cw_d_p   d_p vss 17.2f
-cw_d_n   d_n vss 15.4f
-cw_d     d_p d_n 5.0f
+cw_d_p   d_p vss 17.3f
+cw_d_n   d_n vss 15.6f
+cw_d     d_p d_n 5.1f
 cw_s_p   s_p vss 26.6f
 cw_s_n   s_n vss 23.7f
 cw_s     s_p s_n 14.8f

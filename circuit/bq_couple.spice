@@ -62,7 +62,7 @@ cw_direct_p  i_p sq_p 4.7f
 cw_direct_n  i_n sq_n 4.8f
 cw_crossed_p q_p si_n 4.8f
 cw_crossed_n q_n si_p 4.7f
-cw_i_q       i_p q_p  1.4f
+cw_i_q       i_p q_p  1.5f
 cw_in_sqp    i_n sq_p 1.8f
 cw_qn_sin    q_n si_n 2.4f
 
