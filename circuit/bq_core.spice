@@ -61,21 +61,23 @@ xtail_n s_n vbn vss vss sky130_fd_pr__nfet_01v8 w=26 l=1.5 nf=4
 + ad=3.77 as=7.54 pd=27.16 ps=54.32
 
 * ---------------------------------------------------------------- timing capacitor
-* 10 unit cells of 2.75 x 2.75 um (16.8 fF) set the code-0 period with the
-* bank, coupling and kick units and the drawn wire. Half of them face each
-* way, so both timing nodes carry the same bottom-plate load. Ten rather
-* than fourteen leave the bank enough of the period for a trim range of
-* 1.85 at ff once the drawn wire is counted (runs/retune).
+* 11 unit cells of 2.75 x 2.75 um (16.9 fF) set the code-0 period with the
+* bank, coupling and kick units and the drawn wire. They face each way in
+* turn, so the timing nodes carry bottom-plate loads within one unit's
+* 1 fF of each other. Eleven put the trim range at tt at 1.875 with the
+* drawn junctions, wire and resistor bodies, between the step at ss and
+* the range at ff, which no count holds together (runs/retune, attempt 7).
 xtime_0 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xtime_1 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xtime_1 s_n s_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xtime_2 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xtime_3 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xtime_3 s_n s_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xtime_4 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xtime_5 s_n s_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xtime_6 s_n s_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xtime_6 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xtime_7 s_n s_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xtime_8 s_n s_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xtime_8 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xtime_9 s_n s_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xtime_10 s_p s_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 
 * ---------------------------------------------------------------- kick units
 * One unit on each timing node, so both see the same load.
@@ -93,9 +95,9 @@ xkick_n s_n kick_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 cw_d_p   d_p vss 17.3f
 cw_d_n   d_n vss 15.6f
 cw_d     d_p d_n 5.1f
-cw_s_p   s_p vss 26.6f
-cw_s_n   s_n vss 23.7f
-cw_s     s_p s_n 14.8f
+cw_s_p   s_p vss 26.5f
+cw_s_n   s_n vss 24.4f
+cw_s     s_p s_n 15.4f
 cw_ds_p  d_p s_p 2.9f
 cw_ds_n  d_n s_n 2.6f
 cw_dp_sn d_p s_n 0.9f

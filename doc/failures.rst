@@ -336,3 +336,94 @@ unless the entry names one.
        and the pair are in ``runs/model``. None held 3 % over the sweep.
      - Not fixed. The best variant is kept and the row is listed in
        ``signoff/pending``.
+   * - 35
+     - The schematic's range at tt (1.852) held only because the drawing made
+       every finger of a multi-finger MOS its own device, with about
+       twice the schematic's junctions (pair 11.6/11.6 against 7.25/5.8
+       um2). With the drawn junctions alone the range at tt fell to
+       1.807.
+     - layout/bq_quad.tcl split each device into nf single-finger devices, each
+       with its own diffusion and guard ring.
+     - Each device is one kit-generator cell with its fingers in shared
+       diffusion, the pair and the tails in two islands about a common
+       centroid with the timing node between gates. The schematic
+       carries the drawn ad, as, pd and ps, and make test compares them
+       with the extraction within 5 % (tools/junctions.tcl).
+   * - 36
+     - The schematic's wire loads held 0.64 fF between the plates of every MIM
+       unit that the extraction adds (cw_s 24.1 fF between the timing
+       nodes against 14.8 fF without it).
+     - The kit's Magic technology file puts the MIM top-plate layer last in its
+       plane order, so metal4 couples to metal3 through it by the area
+       rule. The cw_* values were copied from that extraction.
+     - tools/mim_unit.tcl draws and extracts one unit in make test and holds
+       the excess at its recorded 1.077 fF (0.642 fF of it from the
+       plane order). tools/wirecap.py --schematic 0.6421 writes the cw_*
+       values less that part. The extracted view keeps it and is listed
+       in signoff/pending.
+   * - 37
+     - No simulated view had the body capacitance of the res_generic_po loads
+       (115 fF a core load). With it the largest step at tt rose from
+       2.886 to 3.110 % and at ss to 3.500 %, and the code-0 amplitude
+       fell (runs/body).
+     - The kit's res_generic_po is a bare resistor and Magic extracts nothing
+       from resistor poly.
+     - Each core load is its four drawn segments with the kit's cap_p2ps at
+       every node, stretched for the perimeter term, in the schematic,
+       and tools/body_cap.tcl adds the same to Magic's netlist for the
+       extracted view. make test fails on either view without it. The
+       step was taken up by the retune (runs/retune, attempts 5 to 7).
+   * - 38
+     - The enable edge lifted the idle plate-bias rails above the supply
+       (bias_lo 2.008 V at 1.8 V), and trim_plate_high read 1.908 V at
+       1.9 V.
+     - The divider rested at vdd with its foot switch open, and the rising gate
+       of the 20 um foot switch coupled into the divider.
+     - The divider opens at both ends while en is low, and a pfet diode over
+       two long nfet diodes holds the divider, the rails, the NAND
+       outputs and the plates at about 0.63 vdd. The highest bank node
+       reads 1.8948 V at 1.9 V (own row trim_bank_high, runs/rails).
+   * - 39
+     - With the plates resting at 0.57 vdd, code 0 of the code-stepped run read
+       0.20 % low and trim_range at tt fell to 1.848.
+     - The enable step leaves the off plates about 0.6 V below bias_hi, and
+       only the 1 um NAND pfet pulled them back.
+     - An 8 um NAND trim pfet and a rest level of 0.63 vdd. Codes 0 to 6 still
+       read up to 0.054 % low (runs/rails).
+   * - 40
+     - A 4 um pull-up in the new enable inverter lifted divider_top to 1.98 V
+       at the disable edge.
+     - The head pfet turned off faster than the foot, so the divider's charge
+       had nowhere to go.
+     - A minimum inverter.
+   * - 41
+     - With three stack diodes the rest level reached 1.855 V at ff and 1.9 V,
+       and with one the two banks drew 0.8 to 1.4 uA with en low.
+     - The off head pfet leaks into the rest path, and the stack sets the level
+       against that leakage.
+     - Two 0.42/16 nfet diodes: 137 nA at ff with en low (runs/rails).
+   * - 42
+     - LVS failed on the bank's pfet bodies after the 8 um NAND pfets were
+       drawn.
+     - The pfet row leaves 2 um gaps between devices of different sizes, which
+       split the n-well, and only one piece had a well tie.
+     - An n-well strip runs along each side's pfet row.
+   * - 43
+     - DRC failed poly.2 on the multi-finger pfets.
+     - The poly bar that joins alternately contacted fingers started at the
+       contact and missed the pfet's end caps by 0.025 um.
+     - The bar starts 0.11 um off the diffusion.
+   * - 44
+     - The link between each switch's plates grew to 15.4 fF on bit 4 with the
+       shared-diffusion switches, and the range spread with the cap
+       corner by 0.193 in ln (r - 1).
+     - Every strip carried metal1 and its own stub, plate a and plate b
+       alternating at 0.48 um.
+     - Plate a's strips leave at the top, plate b's at the bottom, each on its
+       own metal2 bar: the link of bit 4 is 4.25 fF, and the spread with
+       the cap corner fell to 0.160 (runs/layout, runs/retune).
+   * - 45
+     - make layout reported success while Magic had stopped on an error in the
+       drawing script, leaving no GDS or an old one.
+     - Magic exits with status 0 when its script fails.
+     - The GDS is removed before Magic runs and must exist afterwards.

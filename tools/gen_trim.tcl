@@ -14,7 +14,7 @@ set strip_end    0.31
 set strip_inner  0.33
 
 # Switch width per unit pair, LSB first, one finger per unit pair
-set switch_width_um {0.75 1.6 2.1 1.8 2.6}
+set switch_width_um {0.9 1.3 3.2 3.4 4.7}
 
 # Divider units, res_high_po, its en switch in the vss leg and en_b switch in the vdd leg
 set divider_unit_w    1.41
@@ -48,14 +48,14 @@ set plate_bias_um    40.0
 # less 0.64 fF for every MIM unit between two nets, which the kit's Magic
 # technology file adds through its plane order (tools/mim_unit.tcl)
 # Plate to vss and to the static trim line and kick, side a and side b
-set plate_vss_a_ff   {2.21 2.58 3.55 7.51 9.54}
-set plate_vss_b_ff   {2.48 2.97 4.00 6.83 11.27}
+set plate_vss_a_ff   {2.24 2.56 3.66 7.71 9.93}
+set plate_vss_b_ff   {2.49 2.94 4.22 7.20 11.91}
 # Timing node to its own plate, beside the units
 set plate_fringe_ff  {0.33 0.90 1.70 3.64 9.03}
 # Plate a to plate b across the switch
-set plate_link_ff    {0.44 0.90 1.58 2.65 4.25}
+set plate_link_ff    {0.45 0.86 1.86 3.43 6.30}
 # Timing node to the other side's plate
-set plate_cross_ff   {0.00 0.69 0.60 1.78 1.45}
+set plate_cross_ff   {0.00 0.69 0.60 1.78 1.46}
 
 foreach override $argv {
     if {![regexp {^(\w+)=(.*)$} $override -> name value] || ![info exists $name]} {
@@ -165,10 +165,11 @@ puts "* off plates land below their level. Their NAND pfet ([format %g $nand_pul
 puts "* at bias_hi and its body at vdd) lifts them back. With 1 um, code 0 read"
 puts "* 0.20 % low in the code-stepped run at tt, and 0.05 % with 8 um."
 puts "* The switch width per unit pair is graded by bit ([join $switch_width_um {, }] um)."
-puts "* An off switch keeps part of its units in circuit through its junctions,"
-puts "* and the drawn plate wire keeps more of the small bits, so bit 4 takes the"
-puts "* widest switch. That brings the carry into bit 4 from 3.70 % to 2.83 %"
-puts "* at tt on the schematic with the drawn wire (runs/retune)."
+puts "* An off switch keeps part of its units in circuit through its junctions"
+puts "* and plate wire, which weigh most on the small bits, and a narrow switch"
+puts "* leaves an on bit short. The widths bring every bit within 3.5 % of its"
+puts "* binary weight from the LSB at tt, ss and ff, where the first drawing's"
+puts "* widths left bit 4 at 13.7 % (runs/retune, attempt 7)."
 
 for {set bit 0} {$bit < $bits} {incr bit} {
     set units   [expr {1 << $bit}]
