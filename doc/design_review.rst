@@ -131,7 +131,8 @@ outcome of each.
      - Fixed. The cw_* capacitors carry the extracted wire load of
        ``runs/layout`` and ``make lvs-netlist`` leaves them out of the LVS
        netlist. trim_steps, trim_stress and the mismatch samples run on
-       that schematic. What the schematic still misses is finding 19.
+       that schematic. What the schematic still missed was case D2 and findings
+       18, 19 and 21 of section 5.
    * - 11
      - Trim pins driven at 1.8 V whatever the supply hide the switches'
        supply dependence and understate the gate stress at 1.9 V.
@@ -221,10 +222,10 @@ failing case and where it stands in this project.
        enable edge drives them about 0.75 V below ground.
      - high
      - The vss leg is gated, never the vdd leg.
-     - ``trim_stress`` rows at 1.7 and 1.9 V. The lowest plate is 0.241 V
-       at ss and 1.7 V. The plates rest at vdd and the enable edge lifts
-       them by about 9 mV for under a nanosecond, so ``trim_plate_high``
-       reads 1.9095 V against 1.9 V and stands in ``signoff/pending``.
+     - ``trim_stress`` rows at 1.7 and 1.9 V. Since finding 20 of section 5
+       the divider opens at both ends and the plates rest at about 0.63
+       vdd, and the lowest plate reads 0.234 V at tt and 1.7 V
+       (``runs/rails``).
 
 4. Cases from the drawn core
 ----------------------------
@@ -242,7 +243,7 @@ and where it stands.
      - Severity
      - Fix
      - Test or run, status
-   * - 18
+   * - D1
      - The first drawing ran at 337 MHz at tt and code 13 where the
        schematic ran at 489 MHz, with 171 to 178 fF on each timing node and
        90 fF on each drain.
@@ -252,7 +253,7 @@ and where it stands.
        under its own columns.
      - Fixed. Wire load and quad bench in ``runs/layout``, DRC and LVS in
        ``signoff/bq_quad.toml``.
-   * - 19
+   * - D2
      - The schematic carried 5 fF on a timing node and 30 fF on a drain,
        so the rows that run on it saw a lighter circuit than the one drawn.
      - high
@@ -261,7 +262,7 @@ and where it stands.
      - Partly fixed. The schematic runs 2.1 to 5.4 % faster than the
        extracted core from code 31 to code 0 (``runs/layout``, section 3,
        and ``doc/failures.rst``, entry 30).
-   * - 20
+   * - D3
      - With the drawn wire the trim range spreads from 1.950 at ss to 1.759
        at ff, so trim_step at ss and trim_range at ff can't both hold.
      - high
@@ -269,3 +270,122 @@ and where it stands.
        switches.
      - Open. ``runs/retune`` attempt 4 and ``doc/failures.rst`` entry 31.
        Both rows stand in ``signoff/pending``.
+
+5. Review of the drawn core and the model
+-----------------------------------------
+
+The drawn core, the model and the datasheet were read as netlists, benches
+and waveforms, a MIM unit was drawn and extracted alone, and the model was
+run beside the transistors. The findings keep the review's own numbers. The
+last column says what covers each one and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 18
+     - Every finger was drawn as its own device, so the drawn junctions were
+       about twice the schematic's, and trim_range at tt held only through
+       the difference.
+     - high
+     - Fingers share diffusion, and the schematic carries the drawn ad, as,
+       pd and ps.
+     - Fixed. ``make junctions`` in ``make test`` compares every MOS of the
+       schematic with the extracted device and fails beyond 5 % (worst
+       0.02 %). trim_steps ran again at every corner (``runs/signoff``). The
+       mismatch record is rerun by the next change to the tools.
+   * - 19
+     - No view had the body capacitance of the res_generic_po loads (115 fF
+       a core load).
+     - high
+     - Body capacitance along every poly resistor in the schematic and
+       around the extracted netlist.
+     - Fixed. Each core load is its four drawn segments with the kit's
+       cap_p2ps at every node, the buffer loads one pi section each, and
+       ``tools/body_cap.tcl`` puts the same on Magic's netlist, which both
+       configurations simulate. ``tests/body_cap.test`` fails on either
+       view without it and checks in .noise that a core load makes 4kTR of
+       noise. Every row ran again at tt, ss and ff (``runs/signoff``).
+   * - 20
+     - The enable edge lifted the idle plate-bias rails above the supply
+       (2.008 V at 1.8 V), and trim_plate_high missed.
+     - high
+     - No bank node above the supply at either edge.
+     - Fixed. The divider opens at both ends while en is low and the bank
+       rests at about 0.63 vdd. Own row ``trim_bank_high`` takes the highest
+       of 34 nodes of each bank at 1.9 V through both edges at every corner
+       (1.8948 V at most, ``runs/rails``), and ``trim_plate_high`` is met.
+       The enable inverter's output, a CMOS logic node, is left out of the
+       row: it overshoots vdd by 7 to 10 mV as en rises, as bq_bias's own
+       inverter does by 25 to 41 mV.
+   * - 21
+     - The extraction adds about 0.64 fF between the plates of every MIM
+       unit through the kit's Magic plane order, and the schematic's wire
+       loads copied it.
+     - medium
+     - The schematic's wire loads without it, and a tool row for the
+       extracted view.
+     - Fixed in the schematic. ``tools/mim_unit.tcl`` in ``make test``
+       extracts one drawn unit and holds its excess at 1.077 fF (0.642 fF
+       from the plane order), and ``tools/wirecap.py --schematic`` writes
+       the cw_* values less it. The extracted view keeps it, listed in
+       ``signoff/pending`` as a tool row.
+   * - 22
+     - The trim range spreads by 0.225 in ln (r - 1) from ss to ff because
+       about half of the code-0 period does not follow the MIM.
+     - high
+     - Budget over the crossings with the repaired views, then a smaller
+       off-state capacitance, exact carries and impedance scaling.
+     - Partly fixed. ``runs/retune`` holds the budget and attempts 5 to 7:
+       the plate wire of the bank was drawn again, the switches graded and
+       the timing units set to eleven, and impedance scaling was measured
+       and not kept. tt meets both rows. trim_step at ss and trim_range at
+       ff stay in ``signoff/pending`` with the budget.
+   * - 23
+     - The model's switch fires at a fixed timing voltage, so it flattens
+       above 100 fF of coupling.
+     - high
+     - The switch decides on each device's gate-source voltage.
+     - Open. ``model_agreement`` stands in ``signoff/pending``, for the
+       next change to the model.
+   * - 24
+     - The phase was measured only from lo0 to lo90, and a load on one
+       buffer pair would skew lo0 against lo180 unseen.
+     - medium
+     - A row on the worst phase between neighbouring outputs, and for the
+       calibration a matched sixth buffer.
+     - Fixed for the LO. The function bench prints the phase of every
+       neighbouring pair, with tests in ``tests/bq_post.test``, and own row
+       ``four_phase_error`` holds the worst at 2 deg at every corner. The
+       calibration front end is not built yet.
+   * - 25
+     - A search that chooses between its last two trials misses the
+       nearest code for about a quarter of targets.
+     - high
+     - The nearer of the last kept and the last rejected trial.
+     - Open. The calibration logic is not built yet.
+   * - 26
+     - A 10-bit counter wraps, and a window edge during a carry reads up to
+       0.8 % wrong.
+     - high
+     - An 11-bit saturating counter behind a two-flop synchroniser.
+     - Open. The calibration logic is not built yet.
+   * - 27
+     - en falling, a stopped LO or a stopped reference leaves a wrong code
+       or a hang.
+     - medium
+     - en into the logic, a plausible count range, reset and restart.
+     - Open. The calibration logic is not built yet.
+   * - 28
+     - With a perfect count a step s leaves up to s / (2 - s) of error,
+       1.523 % at a 3 % step.
+     - medium
+     - Steps near any chosen code at most 2.76 %.
+     - Partly met. The largest step is under 2.76 % over the codes that
+       the search chooses at tt and ff, and reaches 3.16 % at ss at code 1
+       (``runs/signoff``).

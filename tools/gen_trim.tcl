@@ -14,7 +14,7 @@ set strip_end    0.31
 set strip_inner  0.33
 
 # Switch width per unit pair, LSB first, one finger per unit pair
-set switch_width_um {0.9 1.3 3.2 3.4 4.7}
+set switch_width_um {0.9 1.2 3.0 3.2 4.4}
 
 # Divider units, res_high_po, its en switch in the vss leg and en_b switch in the vdd leg
 set divider_unit_w    1.41
@@ -48,12 +48,12 @@ set plate_bias_um    40.0
 # less 0.64 fF for every MIM unit between two nets, which the kit's Magic
 # technology file adds through its plane order (tools/mim_unit.tcl)
 # Plate to vss and to the static trim line and kick, side a and side b
-set plate_vss_a_ff   {2.24 2.56 3.66 7.71 9.93}
-set plate_vss_b_ff   {2.49 2.94 4.22 7.20 11.91}
+set plate_vss_a_ff   {2.24 2.55 3.65 7.69 9.86}
+set plate_vss_b_ff   {2.49 2.92 4.18 7.16 11.82}
 # Timing node to its own plate, beside the units
 set plate_fringe_ff  {0.33 0.90 1.70 3.64 9.03}
 # Plate a to plate b across the switch
-set plate_link_ff    {0.45 0.86 1.86 3.43 6.30}
+set plate_link_ff    {0.45 0.86 1.81 3.33 6.00}
 # Timing node to the other side's plate
 set plate_cross_ff   {0.00 0.69 0.60 1.78 1.46}
 
