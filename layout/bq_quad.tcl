@@ -70,7 +70,7 @@ proc read_subckt {file cell} {
 # layer m1 or m4, dir up or down. A shape is {layer x1 y1 x2 y2}.
 proc devdef {model w l {style {}} {nf 1}} {
     switch -glob $model {
-        *nfet_01v8 - *pfet_01v8 { return [fetdef $model $w $l $nf $style] }
+        *nfet_01v8 - *pfet_01v8 - *pfet_01v8_lvt { return [fetdef $model $w $l $nf $style] }
         *res_generic_po {
             set hy [expr {$l / 2.0 + 1.075}]
             return [list $model [list w $w l $l] [expr {$w / 2.0 + 0.565}] [expr {$l / 2.0 + 2.8}] \
