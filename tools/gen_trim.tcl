@@ -8,7 +8,9 @@
 set bits       5
 set unit_side  2.75
 
-# Drawn diffusion strips of the kit generator at l = 0.15 (layout/bq_quad.tcl)
+# Drawn diffusion strips of the kit generator (layout/bq_quad.tcl). Shared
+# strips of l = 0.15 fingers are wider for their contacts, and every strip
+# of a single finger or a longer gate is strip_single.
 set strip_single 0.29
 set strip_end    0.31
 set strip_inner  0.33
@@ -39,6 +41,7 @@ set rest_stack      2
 # Off-level pull-up of each NAND, the pfet on its trim bit
 set nand_pull_up_um 8
 set nand_pull_up_nf 2
+set nand_pull_up_l  0.35
 
 # Plate bias, res_xhigh_po 0.35 um wide, LSB length
 set plate_bias_model sky130_fd_pr__res_xhigh_po
@@ -67,13 +70,14 @@ foreach override $argv {
 
 # Junctions as drawn: the fingers share one diffusion, the drain takes the
 # odd strips, between two gates, and the source the even ones.
-proc junction {width fingers} {
+proc junction {width fingers {length 0.15}} {
     global strip_single strip_end strip_inner
     set finger [expr {double($width) / $fingers}]
+    set shared [expr {$length <= 0.15}]
     set area {0.0 0.0}; set perimeter {0.0 0.0}
     for {set strip 0} {$strip <= $fingers} {incr strip} {
         set odd [expr {$strip % 2}]
-        if {$fingers == 1} { set side $strip_single
+        if {$fingers == 1 || !$shared} { set side $strip_single
         } elseif {$strip == 0 || $strip == $fingers} { set side $strip_end
         } else { set side $strip_inner }
         lset area $odd [expr {[lindex $area $odd] + $finger * $side}]
@@ -192,8 +196,8 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     puts "xswitch$bit plate_a$bit trim$bit plate_b$bit vss sky130_fd_pr__nfet_01v8 w=$width l=0.15 nf=$fingers"
     puts "+ [junction $width $fingers]"
 
-    puts "xnand_pa$bit complement$bit trim$bit bias_hi vdd sky130_fd_pr__pfet_01v8_lvt w=$nand_pull_up_um l=0.35 nf=$nand_pull_up_nf"
-    puts "+ [junction $nand_pull_up_um $nand_pull_up_nf]"
+    puts "xnand_pa$bit complement$bit trim$bit bias_hi vdd sky130_fd_pr__pfet_01v8_lvt w=$nand_pull_up_um l=$nand_pull_up_l nf=$nand_pull_up_nf"
+    puts "+ [junction $nand_pull_up_um $nand_pull_up_nf $nand_pull_up_l]"
     puts "xnand_pb$bit complement$bit en bias_hi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1"
     puts "+ [junction 1 1]"
     puts "xnand_na$bit complement$bit trim$bit nand_mid$bit vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1"
