@@ -427,3 +427,22 @@ unless the entry names one.
        drawing script, leaving no GDS or an old one.
      - Magic exits with status 0 when its script fails.
      - The GDS is removed before Magic runs and must exist afterwards.
+   * - 46
+     - At ss the static code-0 run crept from 567.9 to 571.2 MHz over 200 ns,
+       and the code-stepped run read codes 0 and 16 0.38 and 0.35 % below
+       static runs (runs/static_codes).
+     - The NAND trim pfet had its source at bias_hi (about 1 V) and its body
+       at vdd, so at ss and -40 C it sat near its threshold, and bit 4's
+       NAND output took hundreds of nanoseconds to reach bias_hi.
+     - A low-threshold pfet, 8/0.35 um: codes 0, 1, 2, 15 and 31 agree
+       within 0.052 % and code 16 within 0.116 %.
+   * - 47
+     - With the repaired views the trim search reached 500 MHz at neither
+       end: code 0 gave -3.05 % at ss, 85 C, 1.7 V with high passives,
+       after the schematic's first centring (runs/crossings).
+     - The schematic runs 3 to 5 % faster than the extracted core, which
+       keeps the MIM plane-order excess, so a centring on the schematic
+       leaves the extracted core slow.
+     - The loads were centred on the trim search of the extracted core at
+       the slowest and the fastest crossing (5.6/38.78 um segments): -0.34
+       and +0.56 %.
