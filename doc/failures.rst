@@ -438,11 +438,10 @@ unless the entry names one.
        within 0.052 % and code 16 within 0.116 %.
    * - 47
      - With the repaired views the trim search reached 500 MHz at neither
-       end: code 0 gave -3.05 % at ss, 85 C, 1.7 V with high passives,
-       after the schematic's first centring (runs/crossings).
-     - The schematic runs 3 to 5 % faster than the extracted core, which
-       keeps the MIM plane-order excess, so a centring on the schematic
-       leaves the extracted core slow.
+       end with the original loads once eleven timing units were set: code 0
+       gave -3.05 % at ss, 85 C, 1.7 V with high passives.
+     - The timing units were chosen on the schematic, which runs 3 to 5 %
+       faster than the extracted core with its MIM plane-order excess.
      - The loads were centred on the trim search of the extracted core at
        the slowest and the fastest crossing (5.6/38.78 um segments): -0.34
        and +0.56 %.
