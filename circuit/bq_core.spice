@@ -7,39 +7,40 @@
 .subckt bq_core d_p d_n s_p s_n kick_p kick_n vbn vdd vss
 
 * ---------------------------------------------------------------- loads
-* 2 I R = 0.43 V at 0.162 mA. 869 um2 keeps the 12 %/sqrt(wl) mismatch at 0.4 %.
-* Each load is four series segments of 5.6/38.78, numbered from the drain,
+* 2 I R = 0.43 V at 0.162 mA. 864 um2 keeps the 12 %/sqrt(wl) mismatch at 0.4 %.
+* Each load is four series segments of 5.6/38.59, numbered from the drain,
 * as drawn. The length centres the trim search's reach on 500 MHz between
-* the slowest and the fastest crossing of the extracted core (runs/crossings).
-xload_p1 load_p1 d_p     sky130_fd_pr__res_generic_po w=5.6 l=38.78
-xload_p2 load_p2 load_p1 sky130_fd_pr__res_generic_po w=5.6 l=38.78
-xload_p3 load_p3 load_p2 sky130_fd_pr__res_generic_po w=5.6 l=38.78
-xload_p4 vdd     load_p3 sky130_fd_pr__res_generic_po w=5.6 l=38.78
-xload_n1 load_n1 d_n     sky130_fd_pr__res_generic_po w=5.6 l=38.78
-xload_n2 load_n2 load_n1 sky130_fd_pr__res_generic_po w=5.6 l=38.78
-xload_n3 load_n3 load_n2 sky130_fd_pr__res_generic_po w=5.6 l=38.78
-xload_n4 vdd     load_n3 sky130_fd_pr__res_generic_po w=5.6 l=38.78
+* the slowest and the fastest crossing of the extracted core, and puts 500
+* MHz inside a step of the ss corner (runs/crossings, runs/signoff).
+xload_p1 load_p1 d_p     sky130_fd_pr__res_generic_po w=5.6 l=38.59
+xload_p2 load_p2 load_p1 sky130_fd_pr__res_generic_po w=5.6 l=38.59
+xload_p3 load_p3 load_p2 sky130_fd_pr__res_generic_po w=5.6 l=38.59
+xload_p4 vdd     load_p3 sky130_fd_pr__res_generic_po w=5.6 l=38.59
+xload_n1 load_n1 d_n     sky130_fd_pr__res_generic_po w=5.6 l=38.59
+xload_n2 load_n2 load_n1 sky130_fd_pr__res_generic_po w=5.6 l=38.59
+xload_n3 load_n3 load_n2 sky130_fd_pr__res_generic_po w=5.6 l=38.59
+xload_n4 vdd     load_n3 sky130_fd_pr__res_generic_po w=5.6 l=38.59
 
 * ---------------------------------------------------------------- load body capacitance
 * res_generic_po has no capacitance to substrate, and Magic extracts none
-* from resistor poly. A segment carries 27.95 fF of poly over field at
+* from resistor poly. A segment carries 27.82 fF of poly over field at
 * 106.13 aF/um2 and 55.27 aF/um (SKY130A Magic technology file, section
 * extract, style ngspice), half at each end, so an inner node takes the
 * halves of both of its segments. The kit's cap_p2ps has area capacitance
 * only, 106 aF/um2 (SKY130 models, Poly Resistor Parasitic Capacitance to
-* Substrate), so its length is stretched to 47.092 um a segment for the
+* Substrate), so its length is stretched to 46.866 um a segment for the
 * fringe. It scales with sw_fox_poly_cap, so the body follows the cap
 * corner of the field oxide, as that of res_high_po does.
-xbody_p0 d_p     vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=23.546
-xbody_p1 load_p1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=47.092
-xbody_p2 load_p2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=47.092
-xbody_p3 load_p3 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=47.092
-xbody_p4 vdd     vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=23.546
-xbody_n0 d_n     vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=23.546
-xbody_n1 load_n1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=47.092
-xbody_n2 load_n2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=47.092
-xbody_n3 load_n3 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=47.092
-xbody_n4 vdd     vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=23.546
+xbody_p0 d_p     vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=23.433
+xbody_p1 load_p1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=46.866
+xbody_p2 load_p2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=46.866
+xbody_p3 load_p3 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=46.866
+xbody_p4 vdd     vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=23.433
+xbody_n0 d_n     vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=23.433
+xbody_n1 load_n1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=46.866
+xbody_n2 load_n2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=46.866
+xbody_n3 load_n3 vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=46.866
+xbody_n4 vdd     vss sky130_fd_pr__model__parasitic__cap_p2ps w=5.6 l=23.433
 
 * ---------------------------------------------------------------- pair
 * 40/0.15 switches 0.32 mA with gm R near 5. The timing node takes the four

@@ -39,12 +39,12 @@ banks and the coupling, and is drawn in Magic and simulated extracted.
                                   |       +-- bq_couple --+      |           +--------+
                                   +------------------------------+
 
-Each core is a pair of 40/0.15 um nfet_01v8 devices with 1.39 kohm
-res_generic_po loads, two 26/1.5 um tails on the bias mirror and ten unit
-cap_mim_m3_1 cells of 2.75 x 2.75 um between its two timing nodes. Every
-capacitor on a timing node, in the cores, the banks and the coupling, is
-that same unit (16.8 fF at tt), so the trim ratio holds over the cap
-corners. Each coupling path is ten units (168 fF).
+Each core is a pair of 40/0.15 um nfet_01v8 devices with 1.35 kohm
+res_generic_po loads, two 26/1.5 um tails on the bias mirror and eleven
+unit cap_mim_m3_1 cells of 2.75 x 2.75 um between its two timing nodes.
+Every capacitor on a timing node, in the cores, the banks and the coupling,
+is that same unit (16.92 fF at tt). Each coupling path is ten units
+(169 fF).
 
 2. Pins
 -------
@@ -94,8 +94,8 @@ of the vdd domain.
 
 Core I leads core Q by 90 deg, so lo0_p, lo90_p, lo180_p and lo270_p rise
 in that order. While en is low the IP draws at most 1 uA from vdd, the
-bank plates rest at vdd, the tails are held off and every LO output sits
-at vdd through its buffer load.
+bank's divider, rails and plates rest at about 0.63 vdd, the tails are held
+off and every LO output sits at vdd through its buffer load.
 
 3. Operating conditions
 -----------------------
@@ -386,6 +386,10 @@ extracted core, chooses codes 11, 3 and 26 at tt, ss and ff.
 6. Start-up
 -----------
 
+This record was made on the circuit before the drawn junctions, the
+resistor bodies, the resting bank and the retune of ``runs/retune``
+(attempts 5 to 7), and has not been run again on the present circuit.
+
 After the enable edge the tails turn on and the cores start within about
 5 ns. Core I's first swing follows the sign of the kick, and the four
 phases lock in order about 10 ns after the edge at every corner. The
@@ -396,6 +400,10 @@ tt and code 13, on the extracted core (``runs/startup``).
 
 7. Spread of the untrimmed frequency
 ------------------------------------
+
+This record was made on the circuit before the drawn junctions, the
+resistor bodies, the resting bank and the retune of ``runs/retune``
+(attempts 5 to 7), and has not been run again on the present circuit.
 
 Each part of the spread was moved alone to its two ends with the rest
 typical, on the extracted core at code 13, where the typical point runs
@@ -459,6 +467,10 @@ band (``runs/crossings``).
 8. Mismatch
 -----------
 
+This record was made on the circuit before the drawn junctions, the
+resistor bodies, the resting bank and the retune of ``runs/retune``
+(attempts 5 to 7), and has not been run again on the present circuit.
+
 The trimmed bench ran over 100 fixed-seed mismatch samples at tt, seeds
 1001 to 1100, on the schematic with the drawn wire loads (``runs/mismatch``).
 The sign-off run draws seeds 1 to 20, so no sample is shared with it. Every
@@ -516,6 +528,10 @@ core, ``runs/signoff``).
 10. Phase noise (estimate)
 --------------------------
 
+This record was made on the circuit before the drawn junctions, the
+resistor bodies, the resting bank and the retune of ``runs/retune``
+(attempts 5 to 7), and has not been run again on the present circuit.
+
 ngspice has no periodic noise analysis and its devices make no noise in a
 transient, so the phase noise was not simulated. It is estimated from a
 .noise run of one core, its bank at code 13 and the bias block, held at
@@ -546,6 +562,11 @@ be up to 3 dB higher.
 
 11. Behavioural model
 ---------------------
+
+The fit and the records of this section were made on the circuit before
+the drawn junctions, the resistor bodies, the resting bank and the retune
+of ``runs/retune`` (attempts 5 to 7). The sign-off run fits the model
+again on the present circuit at every corner (``runs/signoff``).
 
 ``model/bq_core.va`` models one core as a relaxation oscillator for
 OpenVAF. The tail current itail charges the timing capacitance ct, and a
@@ -728,9 +749,14 @@ to 3.53 ns when it is kicked in the last quarter.
 ----------
 
 bq_quad is drawn by ``layout/bq_quad.tcl`` with the kit's device
-generators. Core Q is the mirror image of core I and the coupling units
-sit on the axis. Each core's MIM units stand in one block of columns
-between its pair and its bank.
+generators in 55343 um2. Core Q is the mirror image of core I and the
+coupling units sit on the axis. Each core's MIM units stand in one block of
+columns between its pair and its bank. The fingers of every transistor
+share their diffusion, and the pair and the tails stand in two islands
+each about a common centroid with the timing node between gates. Each bank
+switch takes plate a out at the top of its island and plate b at the
+bottom, which takes the capacitance between the two plates of bit 4 from
+15.4 to 6.0 fF.
 
 .. image:: layout.png
 

@@ -129,11 +129,11 @@ test schematic-1 {every schematic cell with res_generic_po carries its body} -bo
         lappend result [file rootname [file tail $path]] [summary $text]
     }
     set result
-} -result {bq_bias {1 0.33} bq_buf {2 33.37} bq_core {8 223.63}}
+} -result {bq_bias {1 0.33} bq_buf {2 33.37} bq_core {8 222.56}}
 
 test extracted-1 {the built extracted core carries the body of every segment and dummy} -body {
     summary [body::read_file [file join $root build extracted bq_quad_body.spice]]
-} -result {20 559.08}
+} -result {20 556.40}
 
 test extracted-2 {Magic's own netlist of the core lacks it} -body {
     summary [body::read_file [file join $root build extracted bq_quad.spice]]

@@ -702,7 +702,7 @@ proc spread::tables {results probes crossing} {
         lappend load_move [format %+.1f [move_pct [figure [dict get $probes $corner] load_ohm] $load_tt]]
     }
     append text "\n"
-    append text [paragraph "load: the core load, res_generic_po 5.6/155.12; divider: the bank divider,
+    append text [paragraph "load: the core load, res_generic_po 5.6/154.36; divider: the bank divider,
         res_high_po 1.41/4.6; plate: the plate bias, res_xhigh_po 0.35/40; MIM: one 2.75 x 2.75
         timing unit. The fet corner moves the poly width as well, so the core load moves by
         [lindex $load_move 0] % at fet ss and [lindex $load_move 1] % at fet ff, and the temperature

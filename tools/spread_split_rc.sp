@@ -7,7 +7,7 @@
 * one timing MIM unit, each at the corner's temperature.
 
 vload  load  0 1
-xload  load  0 sky130_fd_pr__res_generic_po w=5.6 l=155.12
+xload  load  0 sky130_fd_pr__res_generic_po w=5.6 l=154.36
 vdiv   div   0 1
 xdiv   div   0 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
 vplate plate 0 1
