@@ -132,9 +132,10 @@ devices, low resistors and capacitors, 1.9 V, 85 C).
 The table below gives every row of the specification and the rows that
 the project adds, at tt, ss and ff. The figures come from the sign-off
 run recorded in ``runs/signoff`` unless another run is named. View is the
-netlist that made the figure: the extracted drawn core (capacitance only)
-with the bias and buffers from their schematics, the schematic with the
-wire loads extracted from the drawing, or the model. The function,
+netlist that made the figure: the extracted drawn core (capacitance only,
+with the body capacitance of its poly loads) with the bias and buffers
+from their schematics, the schematic with the drawn junctions, resistor
+bodies and wire loads, or the model. The function,
 supply and temperature figures are at code 13, the trim and quadrature
 figures at the code that the trim search chose.
 
@@ -151,123 +152,123 @@ figures at the code that the trim search chose.
      - Status
    * - main_typical, I to Q phase (deg)
      - 80 to 100
-     - 89.38
+     - 89.45
      -
      -
      - extracted
      - met
    * - main_corners, smallest LO amplitude (mV)
      - at least 250
-     - 366.2
-     - 407.3
-     - 304.0
+     - 356.2
+     - 405.4
+     - 281.4
      - extracted
      - met
-   * - trim_monotonic, smallest step (%)
+   * - trim_monotonic, smallest step down (%)
      - at least 0
-     - 1.305
-     - 1.379
-     - 1.207
+     - 1.335
+     - 1.416
+     - 1.244
      - schematic
      - met
    * - trim_step, largest step (%)
      - at most 3
-     - 2.886
-     - 3.192
-     - 2.632
+     - 2.901
+     - 3.276
+     - 2.622
      - schematic
-     - missed at ss
+     - missed at ss, pending
    * - trim_range, f(0) / f(31)
      - at least 1.85
-     - 1.852
-     - 1.950
-     - 1.759
+     - 1.857
+     - 1.957
+     - 1.773
      - schematic
-     - missed at ff
-   * - trim_accuracy, error at the chosen code (%)
+     - missed at ff, pending
+   * - trim_accuracy, error at chosen code (%)
      - -1.5 to 1.5
-     - 1.110
-     - 0.222
-     - -0.604
+     - 0.360
+     - -1.101
+     - 0.147
      - extracted
      - met
    * - chosen trim code
      -
-     - 11
-     - 3
+     - 12
+     - 4
      - 26
      - extracted
      -
-   * - quad_error at the chosen code (deg)
+   * - quad_error at chosen code (deg)
      - at most 2
-     - 0.588
-     - 0.549
-     - 0.646
+     - 0.540
+     - 0.497
+     - 0.598
      - extracted
      - met
    * - quad_error_mismatch, worst of 20 samples (deg)
      - at most 5
-     - 1.697
+     - 1.830
      -
      -
      - schematic
      - met
    * - stretch, quad_error under mismatch (deg)
      - at most 2
-     - 1.697
+     - 1.830
      -
      -
      - schematic
-     - met
+     - met, gates nothing
    * - iq_imbalance (dB)
      - at most 0.5
-     - 0.0011
+     - 0.0006
      - 0.0015
-     - 0.0025
+     - 0.0040
      - extracted
      - met
    * - lock_pos, enable to lock (ns)
      - at most 150
-     - 9.89
-     - 10.11
-     - 11.68
+     - 12.46
+     - 11.67
+     - 15.32
      - extracted
      - met
    * - lock_neg, enable to lock (ns)
      - at most 150
-     - 10.77
-     - 8.80
-     - 10.76
+     - 11.39
+     - 10.33
+     - 16.05
      - extracted
      - met
    * - supply_pushing, 1.7 to 1.9 V (%)
      - at most 2
-     - 0.493
-     - 0.753
-     - 0.213
+     - 0.555
+     - 0.858
+     - 0.249
      - extracted
      - met
    * - stretch, temp_drift 0 to 70 C (%)
      - at most 3
-     - 5.31
-     - 5.64
-     - 4.93
+     - 5.44
+     - 5.69
+     - 5.13
      - extracted
-     - missed
+     - missed, gates nothing
    * - power at 1.8 V (mW)
      - at most 7.5
-     - 4.148
+     - 4.146
      -
      -
      - extracted
      - met
-   * - model_agreement, largest error over the coupling sweep (%)
+   * - model_agreement (%)
      - at most 3
-     - 4.11
-     - 4.96
-     - 9.36
+     - 10.48
+     - 10.72
+     - 15.85
      - model against schematic
-     - missed (``runs/model``)
+     - missed, pending
    * - kick_sets_start, runs whose first swing follows the kick
      - at least 2
      - 2
@@ -275,9 +276,16 @@ figures at the code that the trim search chose.
      - 2
      - extracted
      - met
+   * - four_phase_error, worst neighbouring pair at code 13 (deg)
+     - at most 2
+     - 0.554
+     - 0.634
+     - 0.446
+     - extracted
+     - met
    * - quad_phase_sigma, 20 samples (deg)
      - at most 1.2
-     - 0.395
+     - 0.488
      -
      -
      - schematic
@@ -291,57 +299,64 @@ figures at the code that the trim search chose.
      - met
    * - trim_on_vgs at 1.9 V (V)
      - at most 1.9
-     - 1.622
-     - 1.620
-     - 1.604
+     - 1.617
+     - 1.619
+     - 1.603
      - schematic
      - met
    * - trim_off_vgs, worst of 1.7 and 1.9 V (V)
      - at least 0
-     - 0.824
-     - 0.834
-     - 0.890
+     - 0.515
+     - 0.418
+     - 0.724
      - schematic
      - met
    * - trim_plate_high at 1.9 V (V)
      - at most 1.9
-     - 1.9077
-     - 1.9080
-     - 1.9060
+     - 1.4935
+     - 1.4841
+     - 1.5122
      - schematic
-     - missed
+     - met
    * - trim_plate_low, worst of 1.7 and 1.9 V (V)
      - at least 0
-     - 0.260
-     - 0.247
-     - 0.264
+     - 0.217
+     - 0.228
+     - 0.271
+     - schematic
+     - met
+   * - trim_bank_high, highest bank node at 1.9 V (V)
+     - at most 1.9
+     - 1.8946
+     - 1.8946
+     - 1.8947
      - schematic
      - met
    * - disabled_current (uA)
      - at most 1
+     - 0.0080
      - 0.0005
-     - 0.0004
-     - 0.0050
+     - 0.1389
      - extracted
      - met
    * - quad_error_block, drawn core alone at code 13 (deg)
      - at most 2
-     - 0.620
-     - 0.720
-     - 0.496
+     - 0.554
+     - 0.633
+     - 0.446
      - extracted
      - met
 
 The drawn core passes DRC with no violation and matches its schematic in
-LVS. Its area is 56667 um2.
+LVS. Its area is 55343 um2.
 
 5. Trim
 -------
 
 The bank lowers the frequency monotonically from code 0 to code 31 at
-every corner. The table below gives the code-stepped trim run at the three
-corners, on the schematic with the drawn wire loads (``runs/trim_table``).
-All 32 codes are in ``runs/trim_table/codes.csv``.
+every corner. The table below gives the code-stepped trim run of the
+sign-off run at the three corners, on the schematic with the drawn
+junctions, resistor bodies and wire loads (``runs/signoff``).
 
 .. list-table::
    :header-rows: 1
@@ -355,31 +370,36 @@ All 32 codes are in ``runs/trim_table/codes.csv``.
      - largest step (%)
      - codes within 1.5 % of 500 MHz
    * - tt
-     - 687.4
-     - 500.0
-     - 371.3
-     - 1.852
-     - 2.89
-     - 13
+     - 698.9
+     - 507.1
+     - 376.3
+     - 1.857
+     - 2.90
+     - 13, 14
    * - ss
-     - 570.9
-     - 401.3
-     - 292.7
-     - 1.950
-     - 3.19
+     - 575.2
+     - 403.3
+     - 293.9
+     - 1.957
+     - 3.28
      - 4
    * - ff
-     - 838.9
-     - 629.2
-     - 477.0
-     - 1.759
-     - 2.63
-     - 27, 28
+     - 864.5
+     - 644.6
+     - 487.6
+     - 1.773
+     - 2.62
+     - 28, 29, 30
 
-The largest step lies at the carry from code 3 to code 4 at every corner.
-The schematic runs 2.1 to 5.4 % faster than the extracted core from code
-31 to code 0 (``runs/layout``), so the trim search, which runs on the
-extracted core, chooses codes 11, 3 and 26 at tt, ss and ff.
+The largest step lies at the carry from code 1 to code 2 at every corner,
+where the period is furthest from affine in the code. Near 500 MHz the
+steps are about 2.0 % at tt, 2.8 to 3.1 % at ss and 1.3 % at ff. The
+schematic runs about 3 % faster than the extracted core, which keeps the
+MIM plane-order excess of Magic's extraction, so the trim search, which
+runs on the extracted core, chooses codes 12, 4 and 26 at tt, ss and ff.
+The frequency-against-code plot below and ``runs/trim_table`` were made on
+the circuit before the drawn junctions, the resistor bodies, the resting
+bank and the retune of ``runs/retune``, and have not been run again.
 
 .. image:: plots/freq_vs_code.png
 
@@ -519,11 +539,13 @@ The worst for frequency is seed 1027, at +0.498 %. The 5 deg limit lies
 9. Power and disabled current
 -----------------------------
 
-The IP draws 4.148 mW at tt and 1.8 V with its buffers and reference
+The IP draws 4.146 mW at tt and 1.8 V with its buffers and reference
 current (function bench, extracted core, code 13, ``runs/signoff``). With
 en low, the reference off and the trim pins at code 31 or code 0, it draws
-0.5 nA at tt, 0.4 nA at ss and 5.0 nA at ff (disabled bench, extracted
-core, ``runs/signoff``).
+8.0 nA at tt, 0.5 nA at ss and 139 nA at ff (disabled bench, extracted
+core, ``runs/signoff``). At ff most of it is the off head switch of each
+bank's divider leaking into the path that holds the bank at its rest
+level.
 
 10. Phase noise (estimate)
 --------------------------
@@ -772,22 +794,25 @@ The items below are open, as ``signoff/pending`` lists them.
    * - Item
      - State
    * - trim_step
-     - 3.192 % at ss against 3 % (schematic). The drawn wire between the
-       MIM plates and across the bank switches does not follow the cap
-       corner, so the range spreads with it.
+     - 3.28 % at ss against 3 % (schematic). The range spreads by 0.19 in
+       ln (r - 1) from ss to ff, against 0.121 between the two rows for an
+       exact bank, because the bank's plate wire and MIM bottom plates and
+       the switching time do not follow the MIM (``runs/retune``).
    * - trim_range
-     - 1.759 at ff against 1.85 (schematic), for the same cause.
-   * - trim_plate_high
-     - 1.908 V against 1.9 V at 1.9 V supply (schematic), a lift of about
-       9 mV for under 1 ns at the enable edge.
+     - 1.773 at ff against 1.85 (schematic), for the same cause. 500 MHz is
+       reached within 1.5 % at every crossing (``runs/crossings``).
    * - model_agreement
-     - 4.11, 4.96 and 9.36 % at tt, ss and ff against 3 % (model), all
-       at 200 fF.
-   * - crossing coverage
-     - 500 MHz is out of reach within 1.5 % at ss, 85 C, 1.7 V with high
-       passives (487.87 MHz at code 0, extracted).
+     - 10.48, 10.72 and 15.85 % at tt, ss and ff against 3 % (model
+       against the schematic), the largest at 200 fF.
+   * - extracted MIM excess
+     - Magic's extraction with the kit's technology file adds 0.642 fF
+       between the plates of every MIM unit, which the extracted core
+       carries and the schematic does not (a tool item).
    * - rows at the crossings
-     - trim_step, trim_range and trim_plate_high are missed at some
-       crossings (schematic, ``runs/crossings``).
+     - trim_step and trim_range are missed at the crossings where the MIM
+       units are high and low (schematic, ``runs/crossings``).
+   * - static-code agreement
+     - code 16 of the code-stepped run at ss reads 0.116 % below a static
+       run against an aim of 0.1 % (``runs/static_codes``).
    * - stretch temp_drift
-     - 5.64 % at ss against 3 % (extracted), a stretch row.
+     - 5.69 % at ss against 3 % (extracted), a stretch row.

@@ -39,40 +39,45 @@ The corners are tt (1.8 V, 27 C), ss (ss devices, res and cap high, 1.7 V,
 supply and temperature benches use code 13.
 
 The table below is copied from the sign-off run recorded in `runs/signoff`
-(2026-12-24, commit c347d2c). The rows of the whole LO run on the drawn
-core, extracted with capacitance only. The code-stepped trim run, the trim
-switch stress and the mismatch samples run on the schematic, which carries
-the wire loads extracted from the drawing, and the bias row on the bias
-block's schematic. The mismatch rows take the 20 fixed-seed samples at tt.
-The rows after the specification's own are rows of this project.
+(2026-12-25, commit 377e177). The rows of the whole LO run on the drawn
+core, extracted with capacitance only and with the body capacitance of its
+poly loads added. The code-stepped trim run, the trim switch stress and
+the mismatch samples run on the schematic, which carries the drawn
+junctions, the resistor bodies and the wire loads extracted from the
+drawing, and the bias row on the bias block's schematic. The model is
+fitted to the schematic core. The mismatch rows take the 20 fixed-seed
+samples at tt. The rows after the specification's own are rows of this
+project.
 
 | Row | Limit | tt | ss | ff | View | Status |
 |---|---|---|---|---|---|---|
-| main_typical, I to Q phase (deg) | 80 to 100 | 89.38 | | | extracted | met |
-| main_corners, smallest LO amplitude (mV) | at least 250 | 366.2 | 407.3 | 304.0 | extracted | met |
-| trim_monotonic, smallest step down (%) | at least 0 | 1.305 | 1.379 | 1.207 | schematic | met |
-| trim_step, largest step (%) | at most 3 | 2.886 | 3.192 | 2.632 | schematic | missed at ss, pending |
-| trim_range, f(0) / f(31) | at least 1.85 | 1.852 | 1.950 | 1.759 | schematic | missed at ff, pending |
-| trim_accuracy, error at chosen code (%) | -1.5 to 1.5 | 1.110 | 0.222 | -0.604 | extracted | met |
-| chosen trim code | | 11 | 3 | 26 | extracted | |
-| quad_error at chosen code (deg) | at most 2 | 0.588 | 0.549 | 0.646 | extracted | met |
-| quad_error_mismatch, worst of 20 samples (deg) | at most 5 | 1.697 | | | schematic | met |
-| stretch, quad_error under mismatch (deg) | at most 2 | 1.697 | | | schematic | met, gates nothing |
-| iq_imbalance (dB) | at most 0.5 | 0.0011 | 0.0015 | 0.0025 | extracted | met |
-| lock_pos, enable to lock (ns) | at most 150 | 9.89 | 10.11 | 11.68 | extracted | met |
-| lock_neg, enable to lock (ns) | at most 150 | 10.77 | 8.80 | 10.76 | extracted | met |
-| supply_pushing, 1.7 to 1.9 V (%) | at most 2 | 0.493 | 0.753 | 0.213 | extracted | met |
-| stretch, temp_drift 0 to 70 C (%) | at most 3 | 5.31 | 5.64 | 4.93 | extracted | missed, gates nothing |
-| power at 1.8 V (mW) | at most 7.5 | 4.148 | | | extracted | met |
-| model_agreement (%) | at most 3 | 4.11 | 4.96 | 9.36 | model against schematic | missed, pending (`runs/model`) |
+| main_typical, I to Q phase (deg) | 80 to 100 | 89.45 |  |  | extracted | met |
+| main_corners, smallest LO amplitude (mV) | at least 250 | 356.2 | 405.4 | 281.4 | extracted | met |
+| trim_monotonic, smallest step down (%) | at least 0 | 1.335 | 1.416 | 1.244 | schematic | met |
+| trim_step, largest step (%) | at most 3 | 2.901 | 3.276 | 2.622 | schematic | missed at ss, pending |
+| trim_range, f(0) / f(31) | at least 1.85 | 1.857 | 1.957 | 1.773 | schematic | missed at ff, pending |
+| trim_accuracy, error at chosen code (%) | -1.5 to 1.5 | 0.360 | -1.101 | 0.147 | extracted | met |
+| chosen trim code |  | 12 | 4 | 26 | extracted |  |
+| quad_error at chosen code (deg) | at most 2 | 0.540 | 0.497 | 0.598 | extracted | met |
+| quad_error_mismatch, worst of 20 samples (deg) | at most 5 | 1.830 |  |  | schematic | met |
+| stretch, quad_error under mismatch (deg) | at most 2 | 1.830 |  |  | schematic | met, gates nothing |
+| iq_imbalance (dB) | at most 0.5 | 0.0006 | 0.0015 | 0.0040 | extracted | met |
+| lock_pos, enable to lock (ns) | at most 150 | 12.46 | 11.67 | 15.32 | extracted | met |
+| lock_neg, enable to lock (ns) | at most 150 | 11.39 | 10.33 | 16.05 | extracted | met |
+| supply_pushing, 1.7 to 1.9 V (%) | at most 2 | 0.555 | 0.858 | 0.249 | extracted | met |
+| stretch, temp_drift 0 to 70 C (%) | at most 3 | 5.44 | 5.69 | 5.13 | extracted | missed, gates nothing |
+| power at 1.8 V (mW) | at most 7.5 | 4.146 |  |  | extracted | met |
+| model_agreement (%) | at most 3 | 10.48 | 10.72 | 15.85 | model against schematic | missed, pending |
 | kick_sets_start, runs whose first swing follows the kick | at least 2 | 2 | 2 | 2 | extracted | met |
-| quad_phase_sigma, 20 samples (deg) | at most 1.2 | 0.395 | | | schematic | met |
+| four_phase_error, worst neighbouring pair at code 13 (deg) | at most 2 | 0.554 | 0.634 | 0.446 | extracted | met |
+| quad_phase_sigma, 20 samples (deg) | at most 1.2 | 0.488 |  |  | schematic | met |
 | vbn_settle (ns) | at most 20 | 6.29 | 5.95 | 6.54 | schematic | met |
-| trim_on_vgs at 1.9 V (V) | at most 1.9 | 1.622 | 1.620 | 1.604 | schematic | met |
-| trim_off_vgs, worst of 1.7 and 1.9 V (V) | at least 0 | 0.824 | 0.834 | 0.890 | schematic | met |
-| trim_plate_high at 1.9 V (V) | at most 1.9 | 1.9077 | 1.9080 | 1.9060 | schematic | missed, pending |
-| trim_plate_low, worst of 1.7 and 1.9 V (V) | at least 0 | 0.260 | 0.247 | 0.264 | schematic | met |
-| disabled_current (uA) | at most 1 | 0.0005 | 0.0004 | 0.0050 | extracted | met |
+| trim_on_vgs at 1.9 V (V) | at most 1.9 | 1.617 | 1.619 | 1.603 | schematic | met |
+| trim_off_vgs, worst of 1.7 and 1.9 V (V) | at least 0 | 0.515 | 0.418 | 0.724 | schematic | met |
+| trim_plate_high at 1.9 V (V) | at most 1.9 | 1.4935 | 1.4841 | 1.5122 | schematic | met |
+| trim_plate_low, worst of 1.7 and 1.9 V (V) | at least 0 | 0.217 | 0.228 | 0.271 | schematic | met |
+| trim_bank_high, highest bank node at 1.9 V (V) | at most 1.9 | 1.8946 | 1.8946 | 1.8947 | schematic | met |
+| disabled_current (uA) | at most 1 | 0.0080 | 0.0005 | 0.1389 | extracted | met |
 
 The drawn core is also judged alone by `signoff/bq_quad.toml` in the same
 run. Its DRC finds no violation, its LVS matches, and the row below comes
@@ -80,30 +85,37 @@ from the extracted core.
 
 | Row | Limit | tt | ss | ff | View | Status |
 |---|---|---|---|---|---|---|
-| quad_error_block, drawn core alone at code 13 (deg) | at most 2 | 0.620 | 0.720 | 0.496 | extracted | met |
+| quad_error_block, drawn core alone at code 13 (deg) | at most 2 | 0.554 | 0.633 | 0.446 | extracted | met |
 
-trim_step at ss and trim_range at ff miss together. About half of the
-capacitance that the drawing adds lies between the MIM plates and across
-the bank switches, and it keeps its value while the MIM units follow the
-cap corner, so the trim range spreads from 1.950 at ss to 1.759 at ff
-(`runs/retune`). The schematic with the drawn wire loads still runs 2.1 to
-5.4 % faster than the extracted core from code 31 to code 0
-(`runs/layout`). The behavioural model holds the quadrature-mode
-frequency within 3.3 % of the transistors up to 100 fF of coupling at tt
-and ff, and flattens above it while the transistors' frequency keeps
-rising (`runs/model`). The planted circuit faults (crossed path wired
-direct, bank bit 2 short of two unit pairs) fail `main_typical` and
-`trim_monotonic`, and the planted layout fault (one coupling path on the
-wrong timing node) fails LVS, as they must. The run of
-`signoff/bq_lo.toml` ends in `SIGNOFF OPEN`, with every failed item on the
-list in `signoff/pending` that CI prints, and the run of
-`signoff/bq_quad.toml` ends in `SIGNOFF PASS`.
+trim_step at ss and trim_range at ff miss together. The range spreads by
+0.19 in ln (r - 1) from ss to ff, where a bank with exact steps leaves
+0.121 between the two rows. About half of the cap corner's part comes
+from the bank's plates, whose wire and MIM bottom plates do not follow the
+MIM, and a fifth of the code-0 period (switching and drain settling) does
+not scale with the capacitance at all. The budget over the corners and
+crossings and three attempts are in `runs/retune` (attempts 5 to 7): the
+bank's plate wire was drawn again, the switches were graded so that every
+bit lies within 3.5 % of its binary weight, the timing units were set to
+eleven, and twice the impedance level was measured and not kept. The
+loads are centred on the extracted core so that the trim search reaches
+500 MHz within 1.5 % at the slowest and at the fastest crossing (+0.09 and
++1.06 %, `runs/crossings`), which fixes the range at tt, so the largest
+step at ss stays at 3.28 % and the range at ff at 1.773. The model's
+agreement row is taken up next and stays pending: its switch fires at a
+fixed timing voltage, and on the present circuit it reads 10.5 to 15.8 %.
+The planted circuit faults (crossed path wired direct, bank bit 2 short of
+two unit pairs) fail `main_typical` and `trim_monotonic`, and the planted
+layout fault (one coupling path on the wrong timing node) fails LVS, as
+they must. The run of `signoff/bq_lo.toml` ends in `SIGNOFF OPEN`, with
+every failed item on the list in `signoff/pending` that CI prints, and the
+run of `signoff/bq_quad.toml` ends in `SIGNOFF PASS`.
 
-The range crossings of the specification ran once outside CI
-(`runs/crossings`). 500 MHz is out of reach at ss, 85 C, 1.7 V with high
-passives, where the extracted core runs at 487.9 MHz at code 0
-(-2.43 %). The budget behind this and the attempts at the core are in
-`runs/retune`.
+The range crossings ran once outside CI on the retuned circuit
+(`runs/crossings`). Every function, switch and bank-node row holds there,
+and trim_step and trim_range miss where the MIM units are high and low as
+at ss and ff. The code-stepped run at ss agrees with static runs within
+0.052 % at codes 0, 1, 2, 15 and 31 and reads code 16 0.116 % low
+(`runs/static_codes`).
 
 ## 2. Getting started
 
@@ -308,24 +320,25 @@ under `runs/`. The sweeps need gnuplot for their plots.
 
 ## 6. Run time
 
-The times below come from the sign-off runs recorded in `runs/signoff`, one
-run of `.ci/run` in a fresh clone with an empty HOME on the 8 cores of the
-build machine. Each ngspice run uses one thread, and a bench's time is the
-sum over its run folders of the time from the first file to the last, which
-stands for its CPU time.
+The times below come from the sign-off run recorded in `runs/signoff`, one
+run of `.ci/run` in a fresh clone with an empty HOME and the system's own
+PATH on the 8 cores of the build machine, which ran two other ngspice jobs
+for the first 12 minutes of it. Each ngspice run uses one thread, and a
+bench's time is the sum over its run folders of the time from the first
+file to the last, which stands for its CPU time.
 
 | Bench | Runs | CPU (s) | Longest run (s) |
 |---|---|---|---|
-| function | 3 | 466 | 157 |
-| trim_steps | 3 | 406 | 141 |
-| trimmed (search and final run) | 23 | 4191 | 296 |
-| supply | 3 | 385 | 132 |
-| tempco | 3 | 455 | 152 |
-| model (three ngspice jobs at a time, wall time) | 3 | 173 | 60 |
+| function | 3 | 626 | 214 |
+| trim_steps | 3 | 528 | 184 |
+| trimmed (search and final run) | 23 | 4411 | 391 |
+| supply | 3 | 355 | 121 |
+| tempco | 3 | 417 | 140 |
+| model (three ngspice jobs at a time, wall time) | 3 | 138 | 46 |
 | bias_settle | 3 | 2 | 1 |
-| trim_stress | 6 | 565 | 100 |
-| disabled | 3 | 21 | 7 |
-| quad (drawn core, extracted) | 3 | 172 | 58 |
+| trim_stress | 6 | 522 | 93 |
+| disabled | 3 | 22 | 8 |
+| quad (drawn core, extracted) | 3 | 157 | 52 |
 
-The whole of `.ci/run` took 1113 s of wall time. The spec check of
-`signoff/bq_lo.toml` took 876 s and its fault check 143 s of that time.
+The whole of `.ci/run` took 1158 s of wall time. The spec check of
+`signoff/bq_lo.toml` took 926 s and its fault check 127 s of that time.
