@@ -259,17 +259,18 @@ and where it stands.
      - high
      - The ``cw_*`` capacitors of bq_core, bq_couple and the bank carry the
        extracted values, and the timing units went from 14 to 10.
-     - Partly fixed. The schematic runs 2.1 to 5.4 % faster than the
-       extracted core from code 31 to code 0 (``runs/layout``, section 3,
-       and ``doc/failures.rst``, entry 30).
+     - Partly fixed. With the drawn junctions, the resistor bodies and the
+       wire less the MIM plane-order excess (findings 18, 19 and 21), the
+       schematic runs about 3 % faster than the extracted core, which keeps
+       that excess (``runs/layout``, ``runs/signoff``).
    * - D3
      - With the drawn wire the trim range spreads from 1.950 at ss to 1.759
        at ff, so trim_step at ss and trim_range at ff can't both hold.
      - high
      - Less fixed capacitance between the MIM plates and across the bank
        switches.
-     - Open. ``runs/retune`` attempt 4 and ``doc/failures.rst`` entry 31.
-       Both rows stand in ``signoff/pending``.
+     - Partly fixed, as finding 22 of section 5: ``runs/retune`` attempts
+       5 to 7. Both rows stand in ``signoff/pending``.
 
 5. Review of the drawn core and the model
 -----------------------------------------
@@ -386,6 +387,6 @@ last column says what covers each one and where it stands.
        1.523 % at a 3 % step.
      - medium
      - Steps near any chosen code at most 2.76 %.
-     - Partly met. The largest step is under 2.76 % over the codes that
-       the search chooses at tt and ff, and reaches 3.16 % at ss at code 1
-       (``runs/signoff``).
+     - Partly met. Near the codes that the search chooses the steps are
+       about 2.0 % at tt and 1.3 % at ff, and 2.8 to 3.1 % at ss, where the
+       chosen code lands 1.10 % from 500 MHz (``runs/signoff``).
