@@ -134,7 +134,7 @@ signs, and prints every figure with its unit and the view of each cell:
 
     make function
 
-It takes about 3 minutes on one core in a fresh clone, 2.5 of them in
+It takes about 2.5 minutes on one core in a fresh clone, nearly all of it in
 ngspice, and draws the four LO outputs of both runs from the enable edge
 into `build/function/startup_outputs.png`. `CORNER=ss` or `CORNER=ff`
 runs another corner.
@@ -145,7 +145,7 @@ bodies) run with:
 
     make test
 
-It takes about a minute. pytest comes from the python3 found first on
+It takes about 40 seconds. pytest comes from the python3 found first on
 `PATH` where that one has it (Debian's python3-pytest), and otherwise from
 PyPI into a virtual environment under `build/`.
 
