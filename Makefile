@@ -9,13 +9,13 @@ CORNER ?= tt
 # Every simulation loads the compiled model, and every deck that reaches
 # bq_quad takes the drawn core with its resistor bodies, so the benches
 # depend on them all.
-MODEL  = build/model/bq_core.osdi
+MODEL     = build/model/bq_core.osdi
 GDS       = build/layout/bq_quad.gds
 LVS       = build/lvs/bq_quad.spice
 EXTRACTED = build/extracted/bq_quad.spice
 BODY      = build/extracted/bq_quad_body.spice
 BUILT     = $(MODEL) $(GDS) $(LVS) $(BODY)
-DRAWN  = circuit/bq_core.spice circuit/bq_trim.spice circuit/bq_couple.spice
+DRAWN     = circuit/bq_core.spice circuit/bq_trim.spice circuit/bq_couple.spice
 
 .PHONY: all function test check-generated trim-netlist schematic-top signoff bias stress blocks crossings
 .PHONY: layout gds lvs-netlist layout-png quad-signoff model pytest-python extracted junctions mim_unit
