@@ -10,7 +10,7 @@
 * 2 I R = 0.43 V at 0.162 mA. 864 um2 keeps the 12 %/sqrt(wl) mismatch at 0.4 %.
 * Each load is four series segments of 5.6/38.59, numbered from the drain,
 * as drawn. The length centres the trim search's reach on 500 MHz between
-* the slowest and the fastest crossing of the extracted core, and puts 500
+* ss, 85 C, 1.7 V and ff, -40 C, 1.9 V of the extracted core, and puts 500
 * MHz inside a step of the ss corner (runs/crossings, runs/signoff).
 xload_p1 load_p1 d_p     sky130_fd_pr__res_generic_po w=5.6 l=38.59
 xload_p2 load_p2 load_p1 sky130_fd_pr__res_generic_po w=5.6 l=38.59

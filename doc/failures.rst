@@ -443,5 +443,5 @@ unless the entry names one.
      - The timing units were chosen on the schematic, which runs 3 to 5 %
        faster than the extracted core with its MIM plane-order excess.
      - The loads were centred on the trim search of the extracted core at
-       the slowest and the fastest crossing (5.6/38.78 um segments): -0.34
+       ss, 85 C, 1.7 V and ff, -40 C, 1.9 V (5.6/38.78 um segments): -0.34
        and +0.56 %.
