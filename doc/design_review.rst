@@ -391,8 +391,8 @@ last column says what covers each one and where it stands.
        about 2.0 % at tt and 1.3 % at ff, and 2.8 to 3.1 % at ss, where the
        chosen code lands 1.10 % from 500 MHz (``runs/signoff``).
    * - 29
-     - Docs called ss, 85 C, 1.7 V and ff, -40 C, 1.9 V the slowest and
-       fastest crossing, whose other supply ends were not run.
+     - Five files called ss, 85 C, 1.7 V and ff, -40 C, 1.9 V the slowest
+       and fastest crossing, whose other supply ends were not run.
      - low
      - Named by conditions.
      - Fixed in README, two records, a failure note and a comment.

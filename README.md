@@ -100,8 +100,9 @@ eleven, and twice the impedance level was measured and not kept. The
 loads are centred on the extracted core so that the trim search reaches
 500 MHz within 1.5 % at ss, 85 C, 1.7 V and at ff, -40 C, 1.9 V (+0.09
 and +1.06 %, `runs/crossings`), which fixes the range at tt, so the
-largest step at ss stays at 3.28 % and the range at ff at 1.773. The other
-supply end of each, 1.9 V and 1.7 V, was not run. The model's
+largest step at ss stays at 3.28 % and the range at ff at 1.773
+(schematic, `runs/signoff`). The other supply end of each, 1.9 V and
+1.7 V, was not run. The model's
 agreement row is taken up next and stays pending: its switch fires at a
 fixed timing voltage, and on the present circuit it reads 10.5 to 15.8 %.
 The planted circuit faults (crossed path wired direct, bank bit 2 short of
